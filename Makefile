@@ -1,0 +1,54 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+PYTHON ?= python3
+
+LEAVES := bias unit switch driver clkbuf
+NETLISTS := $(LEAVES:%=build/%.spice)
+
+.PHONY: all netlists logic stimulus test clean
+all: netlists netlist/core.spice logic stimulus
+
+# leaf cells
+netlists: $(NETLISTS)
+
+build/%.spice: schematic/%.sch | build
+	mkdir -p $(HOME)/.xschem
+	$(XSCHEM) -o build -N $*.tmp $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/$*.tmp > $@
+	rm build/$*.tmp
+	grep -q '^\.subckt $* ' $@
+
+netlist/core.spice: netlist/core.py
+	$(PYTHON) netlist/core.py > $@.tmp && mv $@.tmp $@
+
+# bench sources
+stimulus: build/stimulus/function.spice
+
+build/stimulus/function.spice: benches/stimulus.py
+	$(PYTHON) benches/stimulus.py build/stimulus
+
+# logic
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+logic: build/ctrl_cosim.so build/ctrl_cells.spice
+
+# vlnggen names the library after a .v source, so with only .sv it writes '.so'
+build/ctrl_cosim.so: rtl/ctrl_cosim.sv rtl/ctrl.sv | build
+	rm -rf build/vlnggen && mkdir build/vlnggen
+	cd build/vlnggen && ngspice vlnggen -- --top-module ctrl_cosim $(abspath $^) > vlnggen.log 2>&1
+	test -s build/vlnggen/.so || { tail -n 20 build/vlnggen/vlnggen.log; false; }
+	mv build/vlnggen/.so $@
+
+build/ctrl_cells.spice: rtl/ctrl.sv netlist/ctrl_cells.py | build
+	$(PYTHON) netlist/ctrl_cells.py $(STDCELL) $< > $@.tmp && mv $@.tmp $@
+
+build:
+	mkdir -p build
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/iritxdac.toml
+
+clean:
+	rm -rf build spec

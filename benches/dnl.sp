@@ -1,0 +1,65 @@
+iritxdac dnl: static sweep of bias and core
+.include $ROOT/benches/fixture.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+xref vdda iref refsource
+xbias vdda 0 iref vddd 0 vbn vcn ivlow bias
+xclkbuf vddd 0 0 vddd ivlow clk_l vlow clkbuf
+xloadp vdda outp load
+xloadn vdda outn load
+
+* switch gates at the drivers' levels, decoded from the swept code
+vcode code 0 0
+bgp0 gp0 0 v = floor(v(code) + 0.5) >= 16 ? v(vddd) : v(vlow)
+bgn0 gn0 0 v = floor(v(code) + 0.5) >= 16 ? v(vlow) : v(vddd)
+bgp1 gp1 0 v = floor(v(code) + 0.5) >= 32 ? v(vddd) : v(vlow)
+bgn1 gn1 0 v = floor(v(code) + 0.5) >= 32 ? v(vlow) : v(vddd)
+bgp2 gp2 0 v = floor(v(code) + 0.5) >= 48 ? v(vddd) : v(vlow)
+bgn2 gn2 0 v = floor(v(code) + 0.5) >= 48 ? v(vlow) : v(vddd)
+bgp3 gp3 0 v = floor(v(code) + 0.5) >= 64 ? v(vddd) : v(vlow)
+bgn3 gn3 0 v = floor(v(code) + 0.5) >= 64 ? v(vlow) : v(vddd)
+bgp4 gp4 0 v = floor(v(code) + 0.5) >= 80 ? v(vddd) : v(vlow)
+bgn4 gn4 0 v = floor(v(code) + 0.5) >= 80 ? v(vlow) : v(vddd)
+bgp5 gp5 0 v = floor(v(code) + 0.5) >= 96 ? v(vddd) : v(vlow)
+bgn5 gn5 0 v = floor(v(code) + 0.5) >= 96 ? v(vlow) : v(vddd)
+bgp6 gp6 0 v = floor(v(code) + 0.5) >= 112 ? v(vddd) : v(vlow)
+bgn6 gn6 0 v = floor(v(code) + 0.5) >= 112 ? v(vlow) : v(vddd)
+bgp7 gp7 0 v = floor(v(code) + 0.5) >= 128 ? v(vddd) : v(vlow)
+bgn7 gn7 0 v = floor(v(code) + 0.5) >= 128 ? v(vlow) : v(vddd)
+bgp8 gp8 0 v = floor(v(code) + 0.5) >= 144 ? v(vddd) : v(vlow)
+bgn8 gn8 0 v = floor(v(code) + 0.5) >= 144 ? v(vlow) : v(vddd)
+bgp9 gp9 0 v = floor(v(code) + 0.5) >= 160 ? v(vddd) : v(vlow)
+bgn9 gn9 0 v = floor(v(code) + 0.5) >= 160 ? v(vlow) : v(vddd)
+bgp10 gp10 0 v = floor(v(code) + 0.5) >= 176 ? v(vddd) : v(vlow)
+bgn10 gn10 0 v = floor(v(code) + 0.5) >= 176 ? v(vlow) : v(vddd)
+bgp11 gp11 0 v = floor(v(code) + 0.5) >= 192 ? v(vddd) : v(vlow)
+bgn11 gn11 0 v = floor(v(code) + 0.5) >= 192 ? v(vlow) : v(vddd)
+bgp12 gp12 0 v = floor(v(code) + 0.5) >= 208 ? v(vddd) : v(vlow)
+bgn12 gn12 0 v = floor(v(code) + 0.5) >= 208 ? v(vlow) : v(vddd)
+bgp13 gp13 0 v = floor(v(code) + 0.5) >= 224 ? v(vddd) : v(vlow)
+bgn13 gn13 0 v = floor(v(code) + 0.5) >= 224 ? v(vlow) : v(vddd)
+bgp14 gp14 0 v = floor(v(code) + 0.5) >= 240 ? v(vddd) : v(vlow)
+bgn14 gn14 0 v = floor(v(code) + 0.5) >= 240 ? v(vlow) : v(vddd)
+bgp15 gp15 0 v = floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2) > 0.5 ? v(vddd) : v(vlow)
+bgn15 gn15 0 v = floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2) > 0.5 ? v(vlow) : v(vddd)
+bgp16 gp16 0 v = floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4) > 0.5 ? v(vddd) : v(vlow)
+bgn16 gn16 0 v = floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4) > 0.5 ? v(vlow) : v(vddd)
+bgp17 gp17 0 v = floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8) > 0.5 ? v(vddd) : v(vlow)
+bgn17 gn17 0 v = floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8) > 0.5 ? v(vlow) : v(vddd)
+bgp18 gp18 0 v = floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16) > 0.5 ? v(vddd) : v(vlow)
+bgn18 gn18 0 v = floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16) > 0.5 ? v(vlow) : v(vddd)
+xcore outp outn vbn vcn 0 gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 core
+
+.control
+set num_threads=1
+dc vcode 0 255 1
+let vdiff = v(outn) - v(outp)
+let lsb = (vdiff[255] - vdiff[0]) / 255
+let steps = vdiff[1,255] - vdiff[0,254]
+let dnl = steps / lsb - 1
+let worst_lsb = vecmax(abs(dnl))
+print worst_lsb
+.endc
+.end

@@ -1,0 +1,39 @@
+iritxdac hold: enable raised with the clock stopped and the latches at full scale
+.include $ROOT/benches/fixture.spice
+.include $ROOT/netlist/iritxdac.spice
+.include $ROOT/netlist/ctrl_cosim.spice
+.include $ROOT/build/stimulus/hold.spice
+.param enable={vddd}
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xref vdda iref refsource
+xloadp vdda outp load
+xloadn vdda outn load
+
+xdac code7 code6 code5 code4 code3 code2 code1 code0 clk en iref outp outn ready vdda vddd 0 iritxdac
+
+* every latch starts at full scale, as after a power-up or a stale word
+.ic v(xdac.xdrv0.q)={vddd} v(xdac.xdrv1.q)={vddd} v(xdac.xdrv2.q)={vddd} v(xdac.xdrv3.q)={vddd} v(xdac.xdrv4.q)={vddd} v(xdac.xdrv5.q)={vddd} v(xdac.xdrv6.q)={vddd} v(xdac.xdrv7.q)={vddd} v(xdac.xdrv8.q)={vddd} v(xdac.xdrv9.q)={vddd} v(xdac.xdrv10.q)={vddd} v(xdac.xdrv11.q)={vddd} v(xdac.xdrv12.q)={vddd} v(xdac.xdrv13.q)={vddd} v(xdac.xdrv14.q)={vddd} v(xdac.xdrv15.q)={vddd} v(xdac.xdrv16.q)={vddd} v(xdac.xdrv17.q)={vddd} v(xdac.xdrv18.q)={vddd}
+
+.save v(vdda) v(outp) v(outn) v(ready)
+
+.control
+set num_threads=1
+tran 50p 250n 0 250p
+
+* code estimate from the common mode: the sum drop is 255 units and the
+* differential step of one code is two units
+let sum_drop = 2 * v(vdda) - v(outp) - v(outn)
+let code = 127.5 + 255 * (v(outn) - v(outp)) / (2 * sum_drop)
+meas tran lowest min code from=100n to=250n
+meas tran highest max code from=100n to=250n
+let code_error = max(abs(highest - 128), abs(lowest - 128))
+meas tran ready_high max v(ready) from=0 to=250n
+if ready_high > 0.6
+  echo "hold: ready rose with the clock stopped"
+  quit 1
+end
+print code_error
+.endc
+.end

@@ -1,0 +1,26 @@
+iritxdac idle: whole circuit disabled, reference off
+.include $ROOT/benches/fixture.spice
+.include $ROOT/netlist/iritxdac.spice
+.include $ROOT/netlist/ctrl_cosim.spice
+.include $ROOT/build/stimulus/wake.spice
+.param enable=0
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xref vdda iref refsource current=0
+xloadp vdda outp load
+xloadn vdda outn load
+
+xdac code7 code6 code5 code4 code3 code2 code1 code0 clk en iref outp outn ready vdda vddd 0 iritxdac
+
+.save i(vdda)
+
+.control
+set num_threads=1
+tran 50p 100n
+let supply = -i(vdda)
+meas tran average avg supply from=50n to=100n
+let vdda_ua = average * 1e6
+print vdda_ua
+.endc
+.end

@@ -1,0 +1,67 @@
+#!/usr/bin/env bash
+set -u
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root" || exit 1
+
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+    work="$SIGNOFF_DIR/logic"
+    rm -rf "$work"
+    mkdir -p "$work" || exit 1
+else
+    work=$(mktemp -d "${TMPDIR:-/tmp}/ctrl_logic.XXXXXX") || exit 1
+    trap 'rm -rf "$work"' EXIT
+fi
+
+fail() {
+    echo "logic.sh: FAIL: $*" >&2
+    exit 1
+}
+
+for tool in iverilog vvp verilator; do
+    command -v "$tool" > /dev/null 2>&1 || fail "$tool is not on PATH"
+done
+
+sources=(tests/logic/tb_reset.sv rtl/ctrl.sv)
+for file in "${sources[@]}"; do
+    [ -f "$file" ] || fail "missing $file"
+done
+
+# bad bits of one run
+tally() {
+    local log=$1 line running stopped woke
+    line=$(grep -E '^RESULT running=[0-9]+ stopped=[0-9]+ woke=[01]$' "$log" | tail -n 1)
+    [ -n "$line" ] || fail "no RESULT line in $log"
+    running=$(echo "$line" | sed -E 's/.*running=([0-9]+).*/\1/')
+    stopped=$(echo "$line" | sed -E 's/.*stopped=([0-9]+).*/\1/')
+    woke=$(echo "$line" | sed -E 's/.*woke=([01]).*/\1/')
+    # Without a wake-up the clock-stopped check would prove nothing.
+    [ "$woke" = 1 ] || fail "ctrl did not wake up with the code in $log"
+    echo $((running + stopped))
+}
+
+total=0
+
+# icarus, flops start unknown
+iverilog -g2012 -o "$work/tb_iverilog" "${sources[@]}" > "$work/iverilog_compile.log" 2>&1 \
+    || { cat "$work/iverilog_compile.log" >&2; fail "iverilog compile"; }
+vvp -n "$work/tb_iverilog" > "$work/iverilog.log" 2>&1 \
+    || { cat "$work/iverilog.log" >&2; fail "vvp run"; }
+bad=$(tally "$work/iverilog.log") || exit 1
+echo "icarus: $bad output bits not at the reset value" >&2
+total=$((total + bad))
+
+# verilator, flops start random
+verilator --binary --timing -Wno-fatal --x-initial unique --top-module tb_reset \
+    --Mdir "$work/verilator" -j 2 "${sources[@]}" > "$work/verilator_compile.log" 2>&1 \
+    || { tail -n 30 "$work/verilator_compile.log" >&2; fail "verilator compile"; }
+for seed in 1 2 3; do
+    log="$work/verilator_seed$seed.log"
+    "$work/verilator/Vtb_reset" +verilator+rand+reset+2 +verilator+seed+$seed > "$log" 2>&1 \
+        || { cat "$log" >&2; fail "verilator run, seed $seed"; }
+    bad=$(tally "$log") || exit 1
+    echo "verilator seed $seed: $bad output bits not at the reset value" >&2
+    total=$((total + bad))
+done
+
+echo "unknown_outputs = $total"

@@ -1,0 +1,35 @@
+iritxdac tone: whole circuit, 7 cycles in 128 samples at 200 MS/s
+.include $ROOT/benches/fixture.spice
+.include $ROOT/netlist/iritxdac.spice
+.include $ROOT/netlist/ctrl_cosim.spice
+.include $ROOT/build/stimulus/tone.spice
+.param enable={vddd}
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xref vdda iref refsource
+xloadp vdda outp load
+xloadn vdda outn load
+
+xdac code7 code6 code5 code4 code3 code2 code1 code0 clk en iref outp outn ready vdda vddd 0 iritxdac
+
+.save v(outp) v(outn) v(ready)
+
+.control
+set num_threads=1
+tran 50p 830n 0 250p
+
+* one sample a period, at its end, from the first code after ready
+let vdiff = v(outn) - v(outp)
+let count = 128
+let samples = vector(count)
+let index = 0
+while index < count
+  let sampled_at = 182.4e-9 + index * 5e-9
+  meas tran value find vdiff at=$&sampled_at
+  let samples[index] = value
+  let index = index + 1
+end
+wrdata tone_samples.txt samples
+.endc
+.end

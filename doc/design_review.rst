@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and who worked concrete failing cases through it by hand. A second reading of
+the plan added four cases on the benches. Each finding below is kept with the
+change it caused and the test or run that covers it.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - serious
+     - ctrl's outputs moved 0.35 ns after the rising edge that also clocked
+       the latches, so at the 127 to 128 crossing some latches took word
+       n + 1 and others word n, and the latency moved between corners.
+     - The latches capture on the falling edge (clkbuf inverts), leaving
+       about half a period of setup and hold.
+     - function bench at every corner: every sample is compared with the
+       code read at the pins 1.5 cycles earlier, and ready must rise 160 to
+       170 ns after en.
+   * - DR2
+     - serious
+     - 20 mV at 10 MHz across the reference source's 0.2 pF moves iref by
+       0.25 %, which reaches the output at full scale at 38 dB.
+     - vbn is filtered by a series rppd and the hold capacitor, bypassed while
+       fast is high.
+     - ripple bench with the specified reference source tied to the rippled
+       vdda, every corner with mismatch.
+   * - DR3
+     - serious
+     - At code 128 the output is one unit current, so an unsettled bias
+       passes the wake figure while the first full-scale code after ready is
+       far off.
+     - The wake figure is the latest of the differential output, the common
+       mode and ready; the function bench steps to full scale in the first
+       cycle after ready.
+     - wake bench at every corner; function bench.
+   * - DR4
+     - serious
+     - With en raised before the clock runs, the latches kept a stale code.
+     - en low sets and clears the latches to the code-128 pattern through
+       asynchronous inputs.
+     - hold bench (en raised with the clock stopped and the latches at full
+       scale); logic reset test.
+   * - DR5
+     - moderate
+     - With en high while the supplies ramp, ctrl powers up in a random state.
+     - en must be low while the supplies ramp and for two cycles after.
+     - logic reset test in Icarus (unknown start) and Verilator (random
+       start, three seeds).
+   * - DR6
+     - moderate
+     - A fixed 0.784 mV LSB fails a correct circuit by 11 LSB at the rppd
+       corners.
+     - Every bench takes its LSB and line from its own codes 0 and 255.
+     - function, dnl and wake benches.
+   * - DR7
+     - moderate
+     - The tone bench records 128 samples while the measurement asked for
+       4096.
+     - measure/spectrum.py takes the record length and cycle count and fails
+       any other length.
+     - tests/test_spectrum.py; tone bench.
+   * - DR8
+     - moderate
+     - Pulling iref to vss in power-down draws 1.32 uA through the source's
+       1 Mohm.
+     - A series switch opens the iref input while en is low, and every mirror
+       output is cut.
+     - idle bench at ff_hot with the source's 1 Mohm in place.
+   * - DR9
+     - moderate
+     - 19 gate discharges land on vlow in a full-scale step.
+     - vlow clamp with about 5 pF, budgeted at 0.5 mW.
+     - settle bench prints the vlow bump; power bench.
+   * - DR10
+     - moderate
+     - The CPU table left out faults and layout checks.
+     - Short benches for faults; measured times replace estimates.
+     - doc/ci_time.rst.
+
+Bench review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - Case
+     - Failing case
+     - Resolution
+     - Test or run
+   * - 1
+     - Every figure is scaled to the run's own codes 0 and 255, so a mirror
+       ratio of 10 or swapped outputs would pass.
+     - The function bench prints the full-scale current and the share that
+       outp sinks at code 255, and goals hold them to 2 mA within 5 % and
+       above 0.99.
+     - function bench, every corner.
+   * - 2
+     - The wake bench took its settled value from the end of its own run,
+       about 100 ns after fast drops, while the vbn filter's time constant
+       is hundreds of ns.
+     - The wake bench simulates a second copy of the blocks held at code 128
+       with en high and fast low from the start, and compares against it.
+     - wake bench, every corner.
+   * - 3
+     - An ideal reference current drives the open pin far above vdda before
+       wake-up, and its charge speeds the start.
+     - The bench reference is a kit PMOS mirror from vdda with the 1 Mohm and
+       0.2 pF, on from the start, with en low.
+     - wake, function, tone and idle benches.

@@ -1,0 +1,95 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and fix. Runs named here are
+hand runs of one block or bench at one corner unless stated.
+
+Bias
+----
+
+Half the full-scale current at ss_cold
+   The iref series switch was a lone NMOS with its source near 0.5 V, so at
+   ss_cold it had almost no overdrive and the pin rose to the supply. The
+   array gave 0.97 mA. The switch is now a transmission gate, and the pin sits
+   above a 1.5 kohm rppd that biases the reference cascode.
+
+Mirror ratio 7 % high
+   The copy that feeds the PMOS mirror had no cascode, so its drain sat
+   0.3 V above the reference's and channel-length modulation raised every
+   unit current by 7 % at tt and 10 % at ff_hot. Cascodes were added on both
+   copies (M24, M25), and the PMOS mirror went to L = 1 um after it still read
+   4 % high at ff_hot.
+
+No start-up
+   With the copies cascoded from vcn, and vcn made by the PMOS mirror that
+   the copies feed, the bias had a second stable point at zero current and
+   stayed there in the first wake-up run. The reference cascode gate is now
+   vcnr, iref across R2 above vbnr, which needs no loop.
+
+Slow wake-up at ss_cold
+   An 8 um bypass gate left vbn 3.8 % low 90 ns after en. Near 0.5 V both
+   halves of the gate have under 0.1 V of overdrive at ss_cold. The gate was
+   widened to 104 um (NMOS) and 128 um (PMOS), with the PMOS well on vbnd,
+   which removes its body effect.
+
+vbn filter pole at 1.6 MHz
+   The array gates present about 6 pF in moderate inversion, not the 20 pF
+   assumed, so 10 kohm and 4 pF gave a pole near 1.6 MHz and the full-scale
+   ripple row read 38.6 dB at ss_cold. R1 is now 80 kohm.
+
+Supply ripple through the bypass gate
+   The PMOS half's well on vdda coupled 0.8 % of the ripple onto vbn. Its well
+   moved to vbnd. Narrowing it to 32 um to cut its overlap instead left a
+   1.7 % step on the output when fast dropped, because the two halves'
+   charges no longer cancelled.
+
+Charge left on vbn when fast drops
+   Equal 128 um halves left -0.87 mV on vbn at tt (-0.56 % of full scale),
+   which the 80 kohm filter takes microseconds to remove. Driving the gates
+   with slow edges made it worse (+0.64 mV from the overlap after turn-off),
+   and feeding fastb from vbnd left the PMOS half too weak to take up the
+   NMOS half's charge. With the NMOS half at 104 um the step is -0.13 mV at
+   tt, +0.29 mV at ss_cold and -0.82 mV at ff_hot, still too much at ff_hot.
+   This is the third attempt on the wake-up row, which stays in
+   signoff/pending.
+
+Supply ripple through vcn
+   vcn follows 10.7 % of the vdda ripple at ss_cold, because its PMOS source
+   has only 0.35 V across it there, and the units' 3.5 um sources still have
+   an Early voltage of about 3 V at that corner. With vcn decoupled by an
+   ideal capacitor the full-scale ripple figure rose from 41 dB to 61 dB at
+   ss_cold. Not fixed yet; the row is met with 0.3 dB of margin.
+
+Measurement
+-----------
+
+DC offset counted as signal
+   The window spreads a DC offset over bins 0 to 3, which at 7 cycles in 128
+   samples overlap the tone's bins. The mean is removed before the window.
+
+Known-noise test scatter
+   A single 4096-sample record with Gaussian noise scatters by 0.16 dB rms,
+   so a 0.2 dB limit failed about one seed in five. The test averages 16
+   fixed seeds.
+
+SNR biased high
+   Removing the harmonic bins without refilling them read SNR 0.19 dB above
+   SNDR on white noise. The removed bins are refilled at the mean noise level.
+
+Logic
+-----
+
+Icarus warning on constant selects
+   Slicing code inside always_comb made Icarus warn that constant selects in
+   always_* processes are not fully supported. The slices are continuous
+   assignments.
+
+Unmapped set flip-flops
+   The library has no flip-flop with an asynchronous set, so the flops that
+   reset to 1 were left unmapped. Reading the Liberty with read_liberty -lib
+   first lets Yosys build them as reset flops and inverters.
+
+Slow cell-level run
+   tran 10p capped the time step at 10 ps and the standard-cell netlist took
+   12.7 minutes; a 50 ps step with a 500 ps maximum gives the same edge
+   times to 1 ps in 3.75 minutes.
