@@ -60,6 +60,34 @@ Supply ripple through vcn
    ideal capacitor the full-scale ripple figure rose from 41 dB to 61 dB at
    ss_cold. Not fixed yet; the row is met with 0.3 dB of margin.
 
+Driver and clock buffer
+-----------------------
+
+Gate charge over budget
+   The first driver sized its switch gates for speed and loaded vlow with
+   0.72 pC a cycle, against the 0.15 pC that the vlow clamp can return
+   within a period. The switches and the driver's pull-down were cut back
+   until settling and the vlow bump were traded.
+
+Wider clamp slowed settling
+   Widening the vlow clamp to hold vlow steadier made full-scale settling
+   slower in the settle bench, so the clamp was returned to its smaller
+   size.
+
+Wider pull-down slowed settling
+   A wider pull-down in the driver also made settling slower in the settle
+   bench. The pull-down stays narrow, which keeps the crossing point high.
+
+vlow bump over budget
+   A full-scale step moves vlow by 68 mV at tt, 40 mV at ss_cold and 118 mV
+   at ff_hot, and it recovers in 3.5, 4.2 and 2.6 ns, over the budget of
+   the architecture. Settling still meets its row at the schematic level
+   (0.98, 1.13 and 0.88 ns), so the bump is listed and not fixed yet.
+
+Slow settle runs
+   The default sparse solver took about 900 s for the settle bench. With
+   KLU it takes about 100 s and gives the same figures.
+
 Measurement
 -----------
 
