@@ -61,5 +61,7 @@ let steps = vdiff[1,255] - vdiff[0,254]
 let dnl = steps / lsb - 1
 let worst_lsb = vecmax(abs(dnl))
 print worst_lsb
+* analysis CPU time and elapsed wall time of this run, read for the CI time table
+rusage
 .endc
 .end

@@ -81,5 +81,7 @@ let lsb = (top / tops - zero) / 255
 let errors = abs((values - zero) / lsb - codes)
 let max_error_lsb = vecmax(errors)
 print max_error_lsb fullscale_ma outp_share
+* analysis CPU time and elapsed wall time of this run, read for the CI time table
+rusage
 .endc
 .end

@@ -35,5 +35,7 @@ if ready_high > 0.6
   quit 1
 end
 print code_error
+* analysis CPU time and elapsed wall time of this run, read for the CI time table
+rusage
 .endc
 .end

@@ -22,5 +22,7 @@ let supply = -i(vdda)
 meas tran average avg supply from=50n to=100n
 let vdda_ua = average * 1e6
 print vdda_ua
+* analysis CPU time and elapsed wall time of this run, read for the CI time table
+rusage
 .endc
 .end

@@ -25,5 +25,7 @@ let drawn = -i(vdda) * v(vdda) - i(vddd) * v(vddd)
 meas tran average avg drawn from=180n to=380n
 let total_mw = average * 1e3
 print total_mw
+* analysis CPU time and elapsed wall time of this run, read for the CI time table
+rusage
 .endc
 .end

@@ -72,5 +72,7 @@ let worst = min(rejection, $midscale_100mhz)
 echo "midscale_db = $midscale"
 echo "fullscale_db = $fullscale"
 echo "worst_100mhz_db = $&worst"
+* analysis CPU time and elapsed wall time of this run, read for the CI time table
+rusage
 .endc
 .end

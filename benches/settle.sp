@@ -131,6 +131,8 @@ let lsb_mv = lsb * 1e3
 
 print lsb_mv rise_ns fall_ns time_ns
 print vlow_mv vlow_bump_mv vlow_recovery_ns
+* analysis CPU time and elapsed wall time of this run, read for the CI time table
+rusage
 .endc
 
 .end

@@ -31,5 +31,7 @@ while index < count
   let index = index + 1
 end
 wrdata tone_samples.txt samples
+* analysis CPU time and elapsed wall time of this run, read for the CI time table
+rusage
 .endc
 .end

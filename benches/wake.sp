@@ -67,5 +67,7 @@ if final_diff_error > 0 or final_sum_error > 0
 end
 let time_ns = (latest - 11.05e-9) * 1e9
 print time_ns
+* analysis CPU time and elapsed wall time of this run, read for the CI time table
+rusage
 .endc
 .end
