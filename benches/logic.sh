@@ -64,4 +64,8 @@ for seed in 1 2 3; do
     total=$((total + bad))
 done
 
+# CPU time of this bench for the CI time table: the shell, then its children
+echo "logic.sh: CPU times, user and system, of the shell and then of its children:" >&2
+times >&2
+
 echo "unknown_outputs = $total"

@@ -26,10 +26,24 @@ let samples = vector(count)
 let index = 0
 while index < count
   let sampled_at = 182.4e-9 + index * 5e-9
+  * a failed measure keeps its old value, so it starts from one no sample can take
+  let value = 1e3
   meas tran value find vdiff at=$&sampled_at
+  if value = 1e3
+    echo "tone: no sample at $&sampled_at s"
+    quit 1
+  end
   let samples[index] = value
   let index = index + 1
 end
+* wrdata writes a vector against its plot's scale, and past the end of a
+* vector shorter than that scale; so the samples go into a plot of their own
+* whose scale is the sample index
+set tranplot = $curplot
+setplot new
+let sample = vector({$tranplot}.count)
+let samples = {$tranplot}.samples
+setscale sample
 wrdata tone_samples.txt samples
 * analysis CPU time and elapsed wall time of this run, read for the CI time table
 rusage

@@ -104,6 +104,25 @@ SNR biased high
    Removing the harmonic bins without refilling them read SNR 0.19 dB above
    SNDR on white noise. The removed bins are refilled at the mean noise level.
 
+Tone samples written past their end
+   The tone bench wrote its 128 samples with wrdata from the transient's
+   plot, and ngspice wrote them against the plot's 19692-point time scale,
+   reading memory past the vector's end for the rest. The measurement
+   refused the record (19692 samples where 128 were expected), so nothing
+   false was signed. The samples now go into a plot of their own whose scale
+   is the sample index. Run: tone deck by hand at tt with reltol 1e-3, which
+   read 51.3 dB from its first 128 rows.
+
+Tone run over the time-out
+   The whole-circuit tone run did not finish within signoff's 30 minutes at
+   tt, with the default sparse solver and with KLU alike. A profile of its
+   first 200 ns spent 390 of 453 s loading the matrix (7055 equations, about
+   14 ms an iteration) at 35 accepted steps a nanosecond, so KLU, which only
+   speeds the factoring, cannot help. Relaxing reltol to 1e-3 finished in
+   22 minutes, but lets each output node, near 1.1 V, settle only to about
+   1 mV, more than the 0.78 mV differential LSB, so the benches keep 1e-4
+   and the long whole-circuit benches are given longer time-outs.
+
 Logic
 -----
 

@@ -148,10 +148,12 @@ def main(arguments=None):
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
 
-    if math.isnan(result.snr_db):
-        print("spectrum: every noise bin lies on a harmonic, so SNR is undefined", file=sys.stderr)
     print(f"sndr_db = {result.sndr_db:.3f}")
-    print(f"snr_db = {result.snr_db:.3f}")
+    # an undefined SNR is not printed as a figure, because every printed figure is judged
+    if math.isnan(result.snr_db):
+        print("spectrum: every noise bin lies on a harmonic, so SNR is undefined and not printed", file=sys.stderr)
+    else:
+        print(f"snr_db = {result.snr_db:.3f}")
     return 0
 
 

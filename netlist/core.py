@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Types out netlist/core.spice: 255 units with a switch pair each, dummies and wire loads."""
+"""Types out netlist/core.spice: 255 units, 19 switch pairs, dummies and wire loads.
+
+Each cell's units join at one common node, which its switch pair steers to
+outp or outn. A pair for N units is the unit-sized switch leaf repeated N
+times on that node, one instance each, so every cell's switch is scaled to
+its current and the 38 gate lines each drive one pair."""
 
 UNARY_CELLS = 15
 UNARY_WEIGHT = 16
@@ -9,7 +14,7 @@ DUMMIES = 69
 # estimated wire loads in fF
 GATE_LINE_FIXED = 5
 GATE_LINE_PER_UNIT = 2
-COMMON_NODE = 1
+COMMON_NODE = 1  # per unit on the cell's common node
 OUTPUT_LINE = 150
 BIAS_LINE = 100
 
@@ -31,10 +36,10 @@ def main():
     for index, weight in cells():
         lines.append(f"* cell {index}, {weight} units")
         for _ in range(weight):
-            lines.append(f"xu{unit} com{unit} vbn vcn vss unit")
-            lines.append(f"xs{unit} outp outn gp{index} gn{index} com{unit} vss switch")
-            lines.append(f"cw_com{unit} com{unit} vss {COMMON_NODE}f")
+            lines.append(f"xu{unit} com{index} vbn vcn vss unit")
+            lines.append(f"xs{unit} outp outn gp{index} gn{index} com{index} vss switch")
             unit += 1
+        lines.append(f"cw_com{index} com{index} vss {COMMON_NODE * weight}f")
         load = GATE_LINE_FIXED + GATE_LINE_PER_UNIT * weight
         lines.append(f"cw_gp{index} gp{index} vss {load}f")
         lines.append(f"cw_gn{index} gn{index} vss {load}f")

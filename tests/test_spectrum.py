@@ -177,10 +177,10 @@ def test_command_line_drops_start_up_samples(tmp_path):
     path = write(tmp_path / "tone.txt", np.concatenate([start_up, quantised(7, 128)]))
     done = run(path, "--cycles", "7", "--length", "128", "--drop", "20")
     assert done.returncode == 0, done.stderr
-    lines = done.stdout.splitlines()
-    assert len(lines) == 2
-    assert lines[0] == f"sndr_db = {expected.sndr_db:.3f}"
-    assert lines[1] == "snr_db = nan"
+    # 7 cycles in 128 samples leave no noise bin off the harmonics, so no SNR
+    # figure is printed, and stderr says why
+    assert done.stdout.splitlines() == [f"sndr_db = {expected.sndr_db:.3f}"]
+    assert "SNR is undefined" in done.stderr
 
 
 def test_command_line_single_column_and_comments(tmp_path):
