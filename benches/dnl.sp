@@ -10,52 +10,68 @@ xclkbuf vddd 0 0 vddd ivlow clk_l vlow clkbuf
 xloadp vdda outp load
 xloadn vdda outn load
 
-* switch gates at the drivers' levels, decoded from the swept code
+* switch gates at the drivers' levels, decoded from the swept code.
+* The sweep steps a quarter code and each gate moves over the middle half
+* of a code, so Newton never meets a whole gate swing at once: with whole-code
+* steps and abrupt gates every point fell back on gmin stepping, about 180
+* iterations a point. At every whole code each gate sits fully at its level.
+.func blend(x) {min(max(2 * (x - floor(x)) - 0.5, 0), 1)}
+.func unary(k, t) {k >= t ? 1 : 0}
+.func bit(k, w) {floor(k / w) - 2 * floor(k / (2 * w))}
+.func unary_on(x, t) {unary(floor(x), t) + (unary(floor(x) + 1, t) - unary(floor(x), t)) * blend(x)}
+.func bit_on(x, w) {bit(floor(x), w) + (bit(floor(x) + 1, w) - bit(floor(x), w)) * blend(x)}
 vcode code 0 0
-bgp0 gp0 0 v = floor(v(code) + 0.5) >= 16 ? v(vddd) : v(vlow)
-bgn0 gn0 0 v = floor(v(code) + 0.5) >= 16 ? v(vlow) : v(vddd)
-bgp1 gp1 0 v = floor(v(code) + 0.5) >= 32 ? v(vddd) : v(vlow)
-bgn1 gn1 0 v = floor(v(code) + 0.5) >= 32 ? v(vlow) : v(vddd)
-bgp2 gp2 0 v = floor(v(code) + 0.5) >= 48 ? v(vddd) : v(vlow)
-bgn2 gn2 0 v = floor(v(code) + 0.5) >= 48 ? v(vlow) : v(vddd)
-bgp3 gp3 0 v = floor(v(code) + 0.5) >= 64 ? v(vddd) : v(vlow)
-bgn3 gn3 0 v = floor(v(code) + 0.5) >= 64 ? v(vlow) : v(vddd)
-bgp4 gp4 0 v = floor(v(code) + 0.5) >= 80 ? v(vddd) : v(vlow)
-bgn4 gn4 0 v = floor(v(code) + 0.5) >= 80 ? v(vlow) : v(vddd)
-bgp5 gp5 0 v = floor(v(code) + 0.5) >= 96 ? v(vddd) : v(vlow)
-bgn5 gn5 0 v = floor(v(code) + 0.5) >= 96 ? v(vlow) : v(vddd)
-bgp6 gp6 0 v = floor(v(code) + 0.5) >= 112 ? v(vddd) : v(vlow)
-bgn6 gn6 0 v = floor(v(code) + 0.5) >= 112 ? v(vlow) : v(vddd)
-bgp7 gp7 0 v = floor(v(code) + 0.5) >= 128 ? v(vddd) : v(vlow)
-bgn7 gn7 0 v = floor(v(code) + 0.5) >= 128 ? v(vlow) : v(vddd)
-bgp8 gp8 0 v = floor(v(code) + 0.5) >= 144 ? v(vddd) : v(vlow)
-bgn8 gn8 0 v = floor(v(code) + 0.5) >= 144 ? v(vlow) : v(vddd)
-bgp9 gp9 0 v = floor(v(code) + 0.5) >= 160 ? v(vddd) : v(vlow)
-bgn9 gn9 0 v = floor(v(code) + 0.5) >= 160 ? v(vlow) : v(vddd)
-bgp10 gp10 0 v = floor(v(code) + 0.5) >= 176 ? v(vddd) : v(vlow)
-bgn10 gn10 0 v = floor(v(code) + 0.5) >= 176 ? v(vlow) : v(vddd)
-bgp11 gp11 0 v = floor(v(code) + 0.5) >= 192 ? v(vddd) : v(vlow)
-bgn11 gn11 0 v = floor(v(code) + 0.5) >= 192 ? v(vlow) : v(vddd)
-bgp12 gp12 0 v = floor(v(code) + 0.5) >= 208 ? v(vddd) : v(vlow)
-bgn12 gn12 0 v = floor(v(code) + 0.5) >= 208 ? v(vlow) : v(vddd)
-bgp13 gp13 0 v = floor(v(code) + 0.5) >= 224 ? v(vddd) : v(vlow)
-bgn13 gn13 0 v = floor(v(code) + 0.5) >= 224 ? v(vlow) : v(vddd)
-bgp14 gp14 0 v = floor(v(code) + 0.5) >= 240 ? v(vddd) : v(vlow)
-bgn14 gn14 0 v = floor(v(code) + 0.5) >= 240 ? v(vlow) : v(vddd)
-bgp15 gp15 0 v = floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2) > 0.5 ? v(vddd) : v(vlow)
-bgn15 gn15 0 v = floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2) > 0.5 ? v(vlow) : v(vddd)
-bgp16 gp16 0 v = floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4) > 0.5 ? v(vddd) : v(vlow)
-bgn16 gn16 0 v = floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4) > 0.5 ? v(vlow) : v(vddd)
-bgp17 gp17 0 v = floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8) > 0.5 ? v(vddd) : v(vlow)
-bgn17 gn17 0 v = floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8) > 0.5 ? v(vlow) : v(vddd)
-bgp18 gp18 0 v = floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16) > 0.5 ? v(vddd) : v(vlow)
-bgn18 gn18 0 v = floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16) > 0.5 ? v(vlow) : v(vddd)
+bgp0 gp0 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 16)
+bgn0 gn0 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 16)
+bgp1 gp1 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 32)
+bgn1 gn1 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 32)
+bgp2 gp2 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 48)
+bgn2 gn2 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 48)
+bgp3 gp3 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 64)
+bgn3 gn3 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 64)
+bgp4 gp4 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 80)
+bgn4 gn4 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 80)
+bgp5 gp5 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 96)
+bgn5 gn5 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 96)
+bgp6 gp6 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 112)
+bgn6 gn6 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 112)
+bgp7 gp7 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 128)
+bgn7 gn7 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 128)
+bgp8 gp8 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 144)
+bgn8 gn8 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 144)
+bgp9 gp9 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 160)
+bgn9 gn9 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 160)
+bgp10 gp10 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 176)
+bgn10 gn10 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 176)
+bgp11 gp11 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 192)
+bgn11 gn11 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 192)
+bgp12 gp12 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 208)
+bgn12 gn12 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 208)
+bgp13 gp13 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 224)
+bgn13 gn13 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 224)
+bgp14 gp14 0 v = v(vlow) + (v(vddd) - v(vlow)) * unary_on(v(code), 240)
+bgn14 gn14 0 v = v(vddd) - (v(vddd) - v(vlow)) * unary_on(v(code), 240)
+bgp15 gp15 0 v = v(vlow) + (v(vddd) - v(vlow)) * bit_on(v(code), 1)
+bgn15 gn15 0 v = v(vddd) - (v(vddd) - v(vlow)) * bit_on(v(code), 1)
+bgp16 gp16 0 v = v(vlow) + (v(vddd) - v(vlow)) * bit_on(v(code), 2)
+bgn16 gn16 0 v = v(vddd) - (v(vddd) - v(vlow)) * bit_on(v(code), 2)
+bgp17 gp17 0 v = v(vlow) + (v(vddd) - v(vlow)) * bit_on(v(code), 4)
+bgn17 gn17 0 v = v(vddd) - (v(vddd) - v(vlow)) * bit_on(v(code), 4)
+bgp18 gp18 0 v = v(vlow) + (v(vddd) - v(vlow)) * bit_on(v(code), 8)
+bgn18 gn18 0 v = v(vddd) - (v(vddd) - v(vlow)) * bit_on(v(code), 8)
 xcore outp outn vbn vcn 0 gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 core
 
 .control
 set num_threads=1
-dc vcode 0 255 1
-let vdiff = v(outn) - v(outp)
+dc vcode 0 255 0.25
+* every fourth point is a whole code
+let swept = v(outn) - v(outp)
+let vdiff = vector(256)
+let index = 0
+while index < 256
+  let vdiff[index] = swept[4 * index]
+  let index = index + 1
+end
 let lsb = (vdiff[255] - vdiff[0]) / 255
 let steps = vdiff[1,255] - vdiff[0,254]
 let dnl = steps / lsb - 1

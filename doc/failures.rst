@@ -118,10 +118,25 @@ Tone run over the time-out
    tt, with the default sparse solver and with KLU alike. A profile of its
    first 200 ns spent 390 of 453 s loading the matrix (7055 equations, about
    14 ms an iteration) at 35 accepted steps a nanosecond, so KLU, which only
-   speeds the factoring, cannot help. Relaxing reltol to 1e-3 finished in
-   22 minutes, but lets each output node, near 1.1 V, settle only to about
-   1 mV, more than the 0.78 mV differential LSB, so the benches keep 1e-4
-   and the long whole-circuit benches are given longer time-outs.
+   speeds the factoring, cannot help. The whole run by hand at tt, on the
+   core before each cell's units shared one common node, took
+   2597 s of analysis at the project's reltol of 1e-4 and 1295 s at 1e-3;
+   the 128 samples of the two differ by at most 7.3 uV (0.01 LSB) and both
+   read 51.35 dB SNDR. The tone bench runs at reltol 1e-3, and its time-out
+   is raised as a guard. The other benches keep 1e-4, since no such
+   comparison was run for them.
+
+Static sweep stuck in gmin stepping
+   The dnl bench stepped its .dc sweep a whole code at a time with gates
+   that jump between vlow and vddd, and nearly every point fell back on
+   dynamic gmin stepping: about 180 Newton iterations a point, some ten
+   minutes a run, and about four hours of CPU for the 24 runs of the row.
+   The sweep now steps a quarter code and each gate moves over the middle
+   half of a code, so that at every whole code the gates sit at their levels
+   and Newton meets only half a swing at a time. A run at tt with no
+   mismatch fell from over ten minutes to 38 s; with the row's 8 mismatch
+   samples at tt the worst DNL read 0.077 to 0.138 LSB (hand run of
+   signoff sim at tt).
 
 Logic
 -----
