@@ -70,7 +70,9 @@ Plan review
        4096.
      - measure/spectrum.py takes the record length and cycle count and fails
        any other length.
-     - tests/test_spectrum.py; tone bench.
+     - tests/test_spectrum.py; tone bench, where the check also refused a
+       record that ngspice wrote past its end (Design failures, Tone samples
+       written past their end).
    * - DR8
      - moderate
      - Pulling iref to vss in power-down draws 1.32 uA through the source's
@@ -87,7 +89,7 @@ Plan review
      - moderate
      - The CPU table left out faults and layout checks.
      - Short benches for faults; measured times replace estimates.
-     - doc/ci_time.rst.
+     - Measured CI time, generated from the CI run's logs.
 
 Bench review
 ------------

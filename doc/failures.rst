@@ -58,7 +58,10 @@ Supply ripple through vcn
    has only 0.35 V across it there, and the units' 3.5 um sources still have
    an Early voltage of about 3 V at that corner. With vcn decoupled by an
    ideal capacitor the full-scale ripple figure rose from 41 dB to 61 dB at
-   ss_cold. Not fixed yet; the row is met with 0.3 dB of margin.
+   ss_cold. Not fixed yet; the row is met with 0.19 dB of margin, at
+   40.19 dB in the worst of its four mismatch samples at ss_cold (hand run
+   of signoff sim on the ripple bench at ss_cold, after each cell's units
+   were joined on one common node).
 
 Driver and clock buffer
 -----------------------
