@@ -9,6 +9,8 @@ PERIOD = 5e-9
 EDGE = 50e-12
 SOURCE_OHMS = 50
 ENABLE_AT = 11e-9
+# the hold bench's one falling edge of en, with the clock stopped
+RESET_EDGE_AT = 1e-9
 # ready rises on the 33rd rising edge after en (two synchroniser stages,
 # WAKE_CYCLES = 30, one output register); the first code is set up half a
 # period before it
@@ -63,7 +65,17 @@ def write(name, codes, clock):
     else:
         lines.append("vclk clk_source 0 0")
     lines.append(f"rclk clk_source clk {SOURCE_OHMS}")
-    lines.append(f"ven en_source 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + EDGE:.4e} {{enable}})")
+    if clock:
+        lines.append(f"ven en_source 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + EDGE:.4e} {{enable}})")
+    else:
+        # ctrl in d_cosim is a cycle model: its asynchronous reset acts on a
+        # falling edge of en, or on a clock edge while en is low, where the
+        # silicon's flops are held by the level. With the clock stopped, en
+        # starts high and falls at 1 ns, so the model is reset as the silicon
+        # would be, then rises at ENABLE_AT as in the other benches.
+        points = [(0, "{enable}"), (RESET_EDGE_AT, "{enable}"), (RESET_EDGE_AT + EDGE, 0),
+                  (ENABLE_AT, 0), (ENABLE_AT + EDGE, "{enable}")]
+        lines.append(f"ven en_source 0 {pwl(points)}")
     lines.append(f"ren en_source en {SOURCE_OHMS}")
     for bit in range(8):
         lines.append(f"vcode{bit} code{bit}_source 0 {pwl(code_bit_points(codes, bit))}")

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it
 and who worked concrete failing cases through it by hand. A second reading of
-the plan added four cases on the benches. Each finding below is kept with the
+the plan added three cases on the benches. Each finding below is kept with the
 change it caused and the test or run that covers it.
 
 Plan review

@@ -141,6 +141,18 @@ Static sweep stuck in gmin stepping
    samples at tt the worst DNL read 0.077 to 0.138 LSB (hand run of
    signoff sim at tt).
 
+Hold bench without a reset
+   The hold bench read a code error of 2246 at ss_cold (0.022 at tt): the
+   array carried almost no current, so its code estimate divided by nearly
+   nothing. ctrl runs through d_cosim as a cycle model, whose asynchronous
+   reset acts on a falling edge of en or on a clock edge while en is low.
+   With en low from the start and the clock stopped it saw neither, so fast
+   stayed at the model's initial 0 and vbn charged only through the slow
+   filter, to 0.075 V at 100 ns. The silicon's flops are held by the level
+   of en, with fast high. The bench now gives en one falling edge at 1 ns
+   before raising it at 11 ns with the clock stopped, so the model is reset
+   as the silicon would be; the latches still start at full scale.
+
 Logic
 -----
 
