@@ -26,9 +26,8 @@ tran 50p 250n 0 250p
 * differential step of one code is two units
 let sum_drop = 2 * v(vdda) - v(outp) - v(outn)
 let code = 127.5 + 255 * (v(outn) - v(outp)) / (2 * sum_drop)
-meas tran lowest min code from=100n to=250n
-meas tran highest max code from=100n to=250n
-let code_error = max(abs(highest - 128), abs(lowest - 128))
+* from the vectors, since meas keeps only the six digits it prints
+let code_error = vecmax(abs(code - 128) * (time ge 100e-9))
 meas tran ready_high max v(ready) from=0 to=250n
 if ready_high > 0.6
   echo "hold: ready rose with the clock stopped"

@@ -153,6 +153,13 @@ Hold bench without a reset
    before raising it at 11 ns with the clock stopped, so the model is reset
    as the silicon would be; the latches still start at full scale.
 
+Hold figure rounded by meas
+   The hold bench took its code error from meas min and max, which keep
+   only the seven digits they print, so at ss_cold it read exactly 0 where
+   the last point of the run was at code 127.99997 (hand run of the deck at
+   ss_cold). The figure is now the largest deviation over the vectors from
+   100 ns on.
+
 Logic
 -----
 
