@@ -15,10 +15,7 @@ xloadn vdda loadn load
 
 xdac code7 code6 code5 code4 code3 code2 code1 code0 clk en iref outp outn ready vdda vddd 0 iritxdac
 
-* the code at the pins, for the check
-bapplied applied 0 v = (v(code7) > v(vddd) / 2 ? 128 : 0) + (v(code6) > v(vddd) / 2 ? 64 : 0) + (v(code5) > v(vddd) / 2 ? 32 : 0) + (v(code4) > v(vddd) / 2 ? 16 : 0) + (v(code3) > v(vddd) / 2 ? 8 : 0) + (v(code2) > v(vddd) / 2 ? 4 : 0) + (v(code1) > v(vddd) / 2 ? 2 : 0) + (v(code0) > v(vddd) / 2 ? 1 : 0)
-
-.save v(outp) v(outn) v(ready) v(applied) i(vsensep) i(vsensen)
+.save v(outp) v(outn) v(ready) i(vsensep) i(vsensen) v(vddd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 set num_threads=1
@@ -33,6 +30,12 @@ if ready_ns < 160 or ready_ns > 170
   quit 1
 end
 
+* the code at the pins, for the check. It is worked out here from the saved
+* pins, not by a behavioural source in the circuit, whose comparisons of the
+* pins with vddd / 2 kept the operating point at ff_hot in gmin stepping for
+* over half an hour (Design failures, Operating point stuck at ff_hot)
+let applied = (v(code7) gt v(vddd) / 2) * 128 + (v(code6) gt v(vddd) / 2) * 64 + (v(code5) gt v(vddd) / 2) * 32 + (v(code4) gt v(vddd) / 2) * 16 + (v(code3) gt v(vddd) / 2) * 8 + (v(code2) gt v(vddd) / 2) * 4 + (v(code1) gt v(vddd) / 2) * 2 + (v(code0) gt v(vddd) / 2)
+
 * each sample, at the end of its period, with the code set up 1.5 cycles earlier
 let vdiff = v(outn) - v(outp)
 let isum = i(vsensep) + i(vsensen)
@@ -46,7 +49,7 @@ let index = 0
 while index < count
   let applied_at = 175e-9 + index * 5e-9
   let sampled_at = applied_at + 7.4e-9
-  meas tran code find v(applied) at=$&applied_at
+  meas tran code find applied at=$&applied_at
   meas tran value find vdiff at=$&sampled_at
   meas tran total find isum at=$&sampled_at
   meas tran outp_part find ioutp at=$&sampled_at

@@ -160,6 +160,16 @@ Hold figure rounded by meas
    ss_cold). The figure is now the largest deviation over the vectors from
    100 ns on.
 
+Operating point stuck at ff_hot
+   The function bench at ff_hot ran for over 50 minutes without ending. Its
+   operating point alone was still in dynamic gmin stepping after several
+   minutes: the behavioural source that decoded the code pins for the check
+   compared each pin with vddd / 2, and gmin and source stepping move both,
+   so its output jumped between steps. Without that source the operating
+   point converged by source stepping in 52 s (hand runs of the operating
+   point at ff_hot). The code at the pins is now worked out after the run
+   from the saved pins. A first CI run was stopped for this fix.
+
 Logic
 -----
 
