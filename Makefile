@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := bias unit switch driver clkbuf
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists logic stimulus test clean
+.PHONY: all netlists logic stimulus hold test clean
 all: netlists netlist/core.spice logic stimulus
 
 # leaf cells
@@ -46,8 +46,15 @@ build/ctrl_cells.spice: rtl/ctrl.sv netlist/ctrl_cells.py | build
 build:
 	mkdir -p build
 
+# The hold bench (en raised with the clock stopped) has no row of the
+# specification, so signoff run leaves it out; it runs here at every corner,
+# and the deck fails its run when mid-scale is not held.
+hold: all
+	signoff sim signoff/iritxdac.toml hold --corner tt,ss_cold,ff_hot --out build/hold
+
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) hold
 	signoff run signoff/iritxdac.toml
 
 clean:

@@ -83,6 +83,17 @@ let zero = zero / zeros
 let lsb = (top / tops - zero) / 255
 let errors = abs((values - zero) / lsb - codes)
 let max_error_lsb = vecmax(errors)
+* full scale and polarity, which the figures scaled to the run's own codes
+* 0 and 255 cannot see: 2 mA within 5 %, sunk by outp at code 255. signoff
+* judges only the row's figure, so a miss here fails the run and the row.
+if fullscale_ma < 1.9 or fullscale_ma > 2.1
+  echo "function: full scale $&fullscale_ma mA, outside 1.9 to 2.1 mA"
+  quit 1
+end
+if outp_share < 0.99
+  echo "function: outp sinks only $&outp_share of full scale at code 255"
+  quit 1
+end
 print max_error_lsb fullscale_ma outp_share
 * analysis CPU time and elapsed wall time of this run, read for the CI time table
 rusage

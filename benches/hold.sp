@@ -33,6 +33,13 @@ if ready_high > 0.6
   echo "hold: ready rose with the clock stopped"
   quit 1
 end
+* mid-scale held: within half a code of 128. No row of the specification
+* uses this bench, so signoff run leaves it out; make test runs it at every
+* corner, and a miss fails the run
+if code_error > 0.5
+  echo "hold: the output moved $&code_error codes from 128 with the clock stopped"
+  quit 1
+end
 print code_error
 * analysis CPU time and elapsed wall time of this run, read for the CI time table
 rusage

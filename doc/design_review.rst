@@ -51,7 +51,8 @@ Plan review
      - en low sets and clears the latches to the code-128 pattern through
        asynchronous inputs.
      - hold bench (en raised with the clock stopped and the latches at full
-       scale); logic reset test.
+       scale; en falls once at 1 ns first, so that the cycle model of ctrl
+       is reset as the silicon's level-held flops are); logic reset test.
    * - DR5
      - moderate
      - With en high while the supplies ramp, ctrl powers up in a random state.
@@ -106,8 +107,8 @@ Bench review
      - Every figure is scaled to the run's own codes 0 and 255, so a mirror
        ratio of 10 or swapped outputs would pass.
      - The function bench prints the full-scale current and the share that
-       outp sinks at code 255, and goals hold them to 2 mA within 5 % and
-       above 0.99.
+       outp sinks at code 255, and fails its run, and so the
+       function_corners row, unless they are 2 mA within 5 % and above 0.99.
      - function bench, every corner.
    * - 2
      - The wake bench took its settled value from the end of its own run,

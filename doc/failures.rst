@@ -170,6 +170,16 @@ Operating point stuck at ff_hot
    point at ff_hot). The code at the pins is now worked out after the run
    from the saved pins. A first CI run was stopped for this fix.
 
+Goals on figures that signoff does not keep
+   The full-scale, polarity and hold checks were first written as goals on
+   the benches' printed figures. In the first whole CI run, signoff
+   answered that the run measured no such figure: it keeps only each row's
+   figure, and it does not run a bench that no row uses, so the hold bench
+   had not run at all. The function bench now fails its run when the full
+   scale or polarity is wrong, and the hold bench fails its run when
+   mid-scale is not held; make test runs the hold bench at every corner
+   before signoff run.
+
 Logic
 -----
 

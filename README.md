@@ -57,7 +57,9 @@ The project needs ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog,
 Yosys, Python 3 with numpy and pytest, the IHP SG13G2 kit under `PDK_ROOT`, and
 `signoff`, the project's sign-off tool. `make` netlists the xschem leaf cells,
 types out the core, builds ctrl for ngspice and synthesises it onto the kit's
-standard cells. `make test` runs the pytest tests and then
+standard cells. `make test` runs the pytest tests, then the hold bench at
+every corner (no row of the specification uses it, so signoff run leaves it
+out, and its deck fails the run when mid-scale is not held), and then
 `signoff run signoff/iritxdac.toml`, which simulates every bench at the
 typical, slow-cold and fast-hot corners and holds each figure to the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed
