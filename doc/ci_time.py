@@ -7,7 +7,8 @@ bench prints the shell's 'times'. This script reads every run log under the
 run folder and sums them per bench. A run log without its time lines fails
 the script: a missing figure is never read as zero.
 
-    python3 doc/ci_time.py build/signoff/iritxdac "CI run of <date>, commit <hash>" > doc/ci_time.rst
+    python3 doc/ci_time.py "CI run of <date>, commit <hash>" WALL_MINUTES \
+        build/hold build/signoff/iritxdac > doc/ci_time.rst
 """
 
 import re
@@ -30,7 +31,7 @@ def seconds(minutes, rest):
 
 def read_run(log):
     text = log.read_text(errors="replace")
-    if log.parent.parent.name == "logic":
+    if log.name == "command.log":
         pairs = TIMES.findall(text)
         if len(pairs) < 2:
             fail(f"no 'times' lines in {log}")
@@ -44,13 +45,16 @@ def read_run(log):
 
 
 def main():
-    if len(sys.argv) != 3:
-        fail("usage: ci_time.py RUN_FOLDER RUN_NAME")
-    folder = Path(sys.argv[1]) / "spec"
-    name = sys.argv[2]
-    logs = sorted(folder.glob("*/*/run.log"))
-    if not logs:
-        fail(f"no run logs under {folder}")
+    if len(sys.argv) < 4:
+        fail("usage: ci_time.py RUN_NAME WALL_MINUTES RUN_FOLDER [RUN_FOLDER ...]")
+    name = sys.argv[1]
+    wall_minutes = float(sys.argv[2])
+    logs = []
+    for folder in sys.argv[3:]:
+        found = sorted(Path(folder, "spec").glob("*/*/run.log")) + sorted(Path(folder, "spec").glob("*/*/command.log"))
+        if not found:
+            fail(f"no run logs under {folder}/spec")
+        logs += found
     benches = {}
     for log in logs:
         cpu, wall = read_run(log)
@@ -76,7 +80,7 @@ def main():
     print("(its 'rusage' command), summed over the bench's runs; the logic bench's")
     print("CPU is the user and system time of its shell and children. Wall is the")
     print("elapsed time that ngspice reports, summed over the runs and as the longest")
-    print("single run. The whole run's wall time is in the note below the table.")
+    print("single run.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")
@@ -99,6 +103,9 @@ def main():
     print(f"     - {total_cpu / 60:.1f}")
     print("     -")
     print("     -")
+    print()
+    print(f"The whole CI run, from installing packages to the verdict, took {wall_minutes:.1f}")
+    print("minutes of wall time on 8 cores.")
 
 
 if __name__ == "__main__":
