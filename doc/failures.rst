@@ -86,6 +86,7 @@ vlow bump over budget
    at ff_hot, and it recovers in 3.5, 4.2 and 2.6 ns, over the budget of
    the architecture. Settling still meets its row at the schematic level
    (0.98, 1.13 and 0.88 ns), so the bump is listed and not fixed yet.
+   Figures from the settle bench in the CI run of 2026-12-25.
 
 Slow settle runs
    The default sparse solver took about 900 s for the settle bench. With
