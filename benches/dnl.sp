@@ -13,8 +13,8 @@ xloadn vdda outn load
 * switch gates at the drivers' levels, decoded from the swept code.
 * The sweep steps a quarter code and each gate moves over the middle half
 * of a code, so Newton never meets a whole gate swing at once: with whole-code
-* steps and abrupt gates every point fell back on gmin stepping, about 180
-* iterations a point. At every whole code each gate sits fully at its level.
+* steps and abrupt gates 5 of the first 16 points fell back on gmin stepping,
+* about 180 iterations a point on average. At every whole code each gate sits fully at its level.
 .func blend(x) {min(max(2 * (x - floor(x)) - 0.5, 0), 1)}
 .func unary(k, t) {k >= t ? 1 : 0}
 .func bit(k, w) {floor(k / w) - 2 * floor(k / (2 * w))}

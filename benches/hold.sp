@@ -26,7 +26,7 @@ tran 50p 250n 0 250p
 * differential step of one code is two units
 let sum_drop = 2 * v(vdda) - v(outp) - v(outn)
 let code = 127.5 + 255 * (v(outn) - v(outp)) / (2 * sum_drop)
-* from the vectors, since meas keeps only the six digits it prints
+* from the vectors, since meas keeps only the seven digits it prints
 let code_error = vecmax(abs(code - 128) * (time ge 100e-9))
 meas tran ready_high max v(ready) from=0 to=250n
 if ready_high > 0.6

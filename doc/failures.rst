@@ -132,9 +132,11 @@ Tone run over the time-out
 
 Static sweep stuck in gmin stepping
    The dnl bench stepped its .dc sweep a whole code at a time with gates
-   that jump between vlow and vddd, and nearly every point fell back on
-   dynamic gmin stepping: about 180 Newton iterations a point, some ten
-   minutes a run, and about four hours of CPU for the 24 runs of the row.
+   that jump between vlow and vddd, and many points fell back on dynamic
+   gmin stepping (5 of the first 16 in a short hand run): about 180 Newton
+   iterations a point on average. Runs were stopped after more than ten
+   minutes, so the 24 runs of the row would have taken an estimated four
+   hours of CPU.
    The sweep now steps a quarter code and each gate moves over the middle
    half of a code, so that at every whole code the gates sit at their levels
    and Newton meets only half a swing at a time. A run at tt with no
@@ -173,7 +175,8 @@ Operating point stuck at ff_hot
 
 Goals on figures that signoff does not keep
    The full-scale, polarity and hold checks were first written as goals on
-   the benches' printed figures. In the first whole CI run, signoff
+   the benches' printed figures. In the second whole CI run (the first was
+   stopped for the fix above), signoff
    answered that the run measured no such figure: it keeps only each row's
    figure, and it does not run a bench that no row uses, so the hold bench
    had not run at all. The function bench now fails its run when the full
