@@ -117,8 +117,11 @@ xcore outp outn vbn vcn 0 gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn
 * The extracted core renumbers its devices, so they cannot be read in place,
 * and of the units' inner nodes only the one-unit cell's (xu240) keeps its
 * name, so it stands for every unit's source; the cascodes and switches are
-* probed in cell 0 and in cell 15. Each probe is last in the netlist, so the
-* mismatch draws of the circuit keep their order.
+* probed in cell 0 and in cell 15. The probes take no mismatch draw of their
+* own (mm_ok=0): each reads the nominal device at the mismatched circuit's
+* voltages, which is off by the real device's threshold draw (sigma 3 mV for
+* the cascode, 8 mV for the one-unit switch). They come last in the netlist,
+* so the circuit's draws keep their order.
 bprobe_com0 probe_com0 0 v = v(xcore.com0)
 bprobe_com15 probe_com15 0 v = v(xcore.com15)
 bprobe_drain240 probe_drain240 0 v = v(xcore.xu240.drain)
@@ -127,11 +130,11 @@ bprobe_gate0 probe_gate0 0 v = v(gp0)
 bprobe_gate15 probe_gate15 0 v = v(gp15)
 bprobe_vbn probe_vbn 0 v = v(vbn)
 bprobe_vcn probe_vcn 0 v = v(vcn)
-xprobe_cascode0 probe_com0 probe_vcn probe_drain240 0 sg13_lv_nmos w=3u l=0.5u ng=1
-xprobe_switch0 probe_outp probe_gate0 probe_com0 0 sg13_lv_nmos w=1.25u l=0.13u ng=1
-xprobe_source240 probe_drain240 probe_vbn 0 0 sg13_lv_nmos w=3u l=3u ng=1
-xprobe_cascode240 probe_com15 probe_vcn probe_drain240 0 sg13_lv_nmos w=3u l=0.5u ng=1
-xprobe_switch15 probe_outp probe_gate15 probe_com15 0 sg13_lv_nmos w=1.25u l=0.13u ng=1
+xprobe_cascode0 probe_com0 probe_vcn probe_drain240 0 sg13_lv_nmos w=3u l=0.5u ng=1 mm_ok=0
+xprobe_switch0 probe_outp probe_gate0 probe_com0 0 sg13_lv_nmos w=2u l=0.13u ng=1 mm_ok=0
+xprobe_source240 probe_drain240 probe_vbn 0 0 sg13_lv_nmos w=3u l=2.35u ng=1 mm_ok=0
+xprobe_cascode240 probe_com15 probe_vcn probe_drain240 0 sg13_lv_nmos w=3u l=0.5u ng=1 mm_ok=0
+xprobe_switch15 probe_outp probe_gate15 probe_com15 0 sg13_lv_nmos w=2u l=0.13u ng=1 mm_ok=0
 
 .control
 set num_threads=1
@@ -151,12 +154,9 @@ let cascode_margin_mv = 1e3 * min(@n.xprobe_cascode0.nsg13_lv_nmos[vds] - @n.xpr
 let switch_margin_mv = 1e3 * min(@n.xprobe_switch0.nsg13_lv_nmos[vds] - @n.xprobe_switch0.nsg13_lv_nmos[vdss], @n.xprobe_switch15.nsg13_lv_nmos[vds] - @n.xprobe_switch15.nsg13_lv_nmos[vdss])
 print unit_margin_mv cascode_margin_mv switch_margin_mv
 
-* A device within 50 mV of saturation is reported here and listed on the
-* pending list, not made to fail the run: the one-unit cell's cascode misses
-* it at ss_cold in one mismatch sample, where the ripple figures themselves
-* meet their rows (Design failures, Cascode margin of the one-unit cell)
 if unit_margin_mv < 50 or cascode_margin_mv < 50 or switch_margin_mv < 50
   echo "ripple: a unit, cascode or switch is within 50 mV of saturation at full scale"
+  quit 1
 end
 
 ac lin 1 10meg 10meg

@@ -13,7 +13,7 @@ set stub_y 1.75
 # com buses and switch rows
 set bus_top -1.75
 set bus_pitch 0.55
-set switch_y -14.2
+set switch_y -14.95
 set switch_start 0.85
 set switch_gap 1.325
 set finger 0.51
@@ -21,12 +21,12 @@ set finger 0.51
 set unit_right 5.16
 set array_right [expr {17 * $pitch_x + $unit_right}]
 set top_edge [expr {18 * $pitch_y + 1.1}]
-set bottom_edge [expr {$switch_y - 4.75}]
+set bottom_edge [expr {$switch_y - 5.5}]
 set left_edge -1.5
 set right_edge [expr {$array_right + 1.5}]
 
 set unit_device {nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 100}
-set switch_device {w 1.25 l 0.13 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1}
+set switch_device {w 2 l 0.13 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1}
 
 proc um {value} {
     format %.3f $value
@@ -82,11 +82,11 @@ proc device {name x y orient args} {
 proc draw_unit {name dummy} {
     load $name -silent
     device cas 0.59 2.1 0 w 3 l 0.5 {*}$::unit_device
-    device src 3.32 2.1 0 w 3 l 3 {*}$::unit_device
+    device src 2.995 2.1 0 w 3 l 2.35 {*}$::unit_device
 
     # inner node, source to the tie row
     rect m1 0.90 0.575 1.76 3.435
-    rect m1 4.88 0 5.14 0.6
+    rect m1 4.23 0 4.49 0.6
 
     # the kit's gate pad on the cascode is under the metal2 minimum area
     rect m2 0.44 3.48 0.74 3.975
@@ -95,12 +95,12 @@ proc draw_unit {name dummy} {
         # drain and both gates on vss
         rect m1 0.02 0 0.28 0.6
         rect m1 0.02 3.3 0.45 3.83
-        rect m1 4.6 3.3 5.14 3.83
+        rect m1 3.95 3.3 4.49 3.83
     } else {
         # cascode gate to the vcn line below the channel centre, source gate to vbn on it
         square via2 0.59 3.725 0.1
-        rect m2 3.17 3.58 3.47 4.385
-        square via2 3.32 4.235 0.1
+        rect m2 2.845 3.58 3.145 4.385
+        square via2 2.995 4.235 0.1
     }
 }
 
@@ -271,8 +271,9 @@ proc draw_switch {cell left} {
     set x [expr {$left + 0.15 + $half}]
     set yp $::switch_y
     set yn $::switch_n
-    device xsp$cell $x $yp 0 nf $units {*}$::switch_device
-    device xsn$cell $x $yn v nf $units {*}$::switch_device
+    # the fingers grow away from the com block between the rows
+    device xsp$cell $x [expr {$yp + 0.375}] 0 nf $units {*}$::switch_device
+    device xsn$cell $x [expr {$yn - 0.375}] v nf $units {*}$::switch_device
 
     # drain stripes to the output straps on the outer bands, sources to the com block
     for {set k 0} {$k <= $units} {incr k} {
@@ -303,16 +304,16 @@ proc draw_switch {cell left} {
 
     # gates out to metal5 lines beside the pair, down to the pins
     set gate_p [expr {$left - 0.35}]
-    rect m1 [expr {$gate_p - 0.15}] [expr {$yp + 0.67}] [expr {$x - $half}] [expr {$yp + 0.83}]
-    rect m1 [expr {$gate_p - 0.15}] [expr {$yp + 0.71}] [expr {$gate_p + 0.15}] [expr {$yp + 1.01}]
-    stack $gate_p [expr {$yp + 0.86}] 1 5
-    rect m5 [expr {$gate_p - 0.15}] $::bottom_edge [expr {$gate_p + 0.15}] [expr {$yp + 0.86}]
+    rect m1 [expr {$gate_p - 0.15}] [expr {$yp + 1.42}] [expr {$x - $half}] [expr {$yp + 1.58}]
+    rect m1 [expr {$gate_p - 0.15}] [expr {$yp + 1.46}] [expr {$gate_p + 0.15}] [expr {$yp + 1.76}]
+    stack $gate_p [expr {$yp + 1.61}] 1 5
+    rect m5 [expr {$gate_p - 0.15}] $::bottom_edge [expr {$gate_p + 0.15}] [expr {$yp + 1.61}]
 
     set gate_n [expr {$x + $half + 0.5}]
-    rect m1 [expr {$x + $half}] [expr {$yn - 0.83}] [expr {$gate_n + 0.15}] [expr {$yn - 0.67}]
-    rect m1 [expr {$gate_n - 0.15}] [expr {$yn - 1.01}] [expr {$gate_n + 0.15}] [expr {$yn - 0.71}]
-    stack $gate_n [expr {$yn - 0.86}] 1 5
-    rect m5 [expr {$gate_n - 0.15}] $::bottom_edge [expr {$gate_n + 0.15}] [expr {$yn - 0.86}]
+    rect m1 [expr {$x + $half}] [expr {$yn - 1.58}] [expr {$gate_n + 0.15}] [expr {$yn - 1.42}]
+    rect m1 [expr {$gate_n - 0.15}] [expr {$yn - 1.76}] [expr {$gate_n + 0.15}] [expr {$yn - 1.46}]
+    stack $gate_n [expr {$yn - 1.61}] 1 5
+    rect m5 [expr {$gate_n - 0.15}] $::bottom_edge [expr {$gate_n + 0.15}] [expr {$yn - 1.61}]
 
     set ::gate_x(gp$cell) $gate_p
     set ::gate_x(gn$cell) $gate_n
@@ -347,8 +348,8 @@ foreach cell [array names bus_left] {
 
 # tie ring, and a tie strip between the buses and the switch rows as far from outp as
 # the ring is from outn
-tie_strip $left_edge [expr {$switch_y + 1.75}] $right_edge [expr {$switch_y + 2.1}]
-tie_strip $left_edge $bottom_edge $right_edge [expr {$switch_n - 1.75}]
+tie_strip $left_edge [expr {$switch_y + 2.5}] $right_edge [expr {$switch_y + 2.85}]
+tie_strip $left_edge $bottom_edge $right_edge [expr {$switch_n - 2.5}]
 tie_strip $left_edge -1.1 $right_edge -0.1
 tie_strip $left_edge [expr {$top_edge - 1.0}] $right_edge $top_edge
 tie_strip $left_edge $bottom_edge -0.5 $top_edge

@@ -2,7 +2,7 @@
 """Types out netlist/core.spice: 255 units, 19 switch pairs and the dummy ring.
 
 Each cell's units join at one common node, which its switch pair steers to
-outp or outn. The pair is one multi-finger device a side, a 1.25 um finger for
+outp or outn. The pair is one multi-finger device a side, a 2 um finger for
 each unit of the cell, so every cell's switch runs at the unit's current
 density and the layout draws it as one device."""
 
@@ -11,9 +11,9 @@ UNARY_WEIGHT = 16
 BINARY_WEIGHTS = (1, 2, 4, 8)
 DUMMIES = 69
 
-# 1.25 um a unit at minimum length lifts the common node to 0.43 V at
-# ss_cold full scale, which leaves the cascode 60 mV over saturation
-SWITCH_FINGER_UM = 1.25
+# 2 um a unit at minimum length lifts the common node to 0.53 V at
+# ss, 1.08 V, 85 C, full scale, which leaves the cascode 70 mV over saturation
+SWITCH_FINGER_UM = 2.0
 SWITCH_LENGTH_UM = 0.13
 
 

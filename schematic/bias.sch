@@ -18,8 +18,8 @@ more above saturation at the corners
 and at ff, 1.08 V, 85 C} -40 -790 0 0 0.15 0.15 {}
 T {reference cascode,
 13 unit cascodes} -250 -500 0 0 0.15 0.15 {}
-T {12.755 units: 100 uA in,
-7.84 uA a unit} -250 -340 0 0 0.15 0.15 {}
+T {13 units: 100 uA in; the copies
+read 2 % high, so 2.0 mA at tt} -250 -340 0 0 0.15 0.15 {}
 T {cascode, as for
 the mirror copy} 610 -500 0 0 0.15 0.15 {}
 T {4 units, 31.4 uA
@@ -47,9 +47,10 @@ T {4x: 250 uA charges the cascode
 line within 40 ns at ss_cold} 1840 -890 0 0 0.15 0.15 {}
 T {vcn replica of vcnr: 32 units
 at the unit's density under R4, R2
-scaled by 100/250, so the units sit
-at the reference unit's Vds over
-process and temperature} 1860 -420 0 0 0.15 0.15 {}
+scaled by 100/250 and 5 % longer, so
+the units sit 12 mV over the reference
+unit's Vds, which the source needs
+at ff, 1.08 V, 85 C} 1860 -420 0 0 0.15 0.15 {}
 T {20 kohm and C3 filter vcn near
 0.9 MHz, because iref ripple
 mirrored onto vcnd reached the
@@ -311,20 +312,20 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4780 -460 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} -320 -540 3 1 {name=M5 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -320 -640 1 1 {name=M23 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -480 0 0 {name=M6 l=0.5u w=39u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -320 0 1 {name=M7 l=3u w=38.27u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -320 0 0 {name=M8 l=3u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -320 0 1 {name=M7 l=2.35u w=39u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -320 0 0 {name=M8 l=2.35u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -480 0 0 {name=M24 l=0.5u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -320 0 0 {name=M9 l=3u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -320 0 0 {name=M9 l=2.35u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -480 0 0 {name=M25 l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -740 0 0 {name=M10 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -740 0 0 {name=M11 l=1u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -740 0 0 {name=M12 l=1u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -740 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -480 0 0 {name=M13 l=0.5u w=192u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -320 0 1 {name=M14 l=3u w=192u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -320 0 1 {name=M14 l=2.35u w=192u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -780 3 0 {name=M16 l=0.13u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2920 -680 3 1 {name=M17 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -320 0 0 {name=M15 l=3u w=96u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -320 0 0 {name=M15 l=2.35u w=96u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -320 3 0 {name=M26 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -220 3 1 {name=M31 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -320 0 0 {name=M18 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -336,5 +337,5 @@ C {sg13g2_pr/rppd.sym} 2920 -560 3 1 {name=R1 w=0.5e-6 l=25e-6 model=rppd body=v
 C {sg13g2_pr/cap_cmim.sym} 3160 -530 0 0 {name=C1 w=52e-6 l=52e-6 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2240 -440 3 0 {name=R3 w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2420 -410 0 0 {name=C3 w=58e-6 l=58e-6 model=cap_cmim m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1820 -400 0 0 {name=R4 w=2.5e-6 l=9.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 -400 0 0 {name=R4 w=2.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1740 -340 0 0 {name=l99 sig_type=std_logic lab=vcnb}
