@@ -220,3 +220,50 @@ The commands were ``signoff sim signoff/iritxdac.toml ripple --corner C
 --samples 0 -j 1`` with ``--at temp=85`` on ss_cold and ``--at vdd=1.08 --at
 vddd=1.08`` on ff_hot for the two crossings, and ``wake --corner ss_cold``.
 
+
+After the unit resize
+---------------------
+
+Commit f9c1145 made the unit source 3 um by 2.35 um and the switches 2 um a
+unit, and lengthened R4 by 5 % (Design failures, Cascode out of saturation
+when slow and hot). Every ripple and settle crossing was run again on that
+commit with a clean tree, the core extracted from its layout, without
+mismatch (hand runs of 2026-12-25). Results are in ``build/crossings2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 36 42
+
+   * - Crossing or corner
+     - Ripple: margins of source, cascode and switch (mV); rejection at
+       mid-scale, full scale and 100 MHz (dB)
+     - Settle: time; vlow bump and its recovery
+   * - ss, 1.08 V, -40 C (ss_cold)
+     - 95.7, 94.1, 400; 97.0, 46.2, 52.5
+     - 1.18 ns; 33.2 mV, 3.82 ns
+   * - ff, 1.32 V, 85 C (ff_hot)
+     - 75.8, 379, 220; 98.4, 48.9, 60.3
+     - 0.81 ns; 95.2 mV, 2.47 ns
+   * - ss, 1.08 V, 85 C
+     - 68.4, 66.1, 301; 96.9, 45.7, 65.6
+     - 1.27 ns; 38.3 mV, 4.69 ns
+   * - ff, 1.08 V, 85 C
+     - 60.3, 172, 203; 98.1, 48.3, 62.1
+     - 1.11 ns; 63.3 mV, 2.99 ns
+   * - ss transistors, res and cap bcs, 1.08 V, -40 C
+     - 56.1, 134, 417; 96.6, 46.5, 53.3
+     - 1.14 ns; 37.1 mV, 3.36 ns
+   * - ff transistors, res and cap wcs, 1.32 V, 85 C
+     - 121, 331, 202; 98.9, 49.2, 57.6
+     - 0.81 ns; 84.2 mV, 2.89 ns
+
+Every margin is over 50 mV and every settling time and ripple figure meets
+its row. The vlow bump and recovery stay over their budgets of 30 mV and
+2 ns (listed). The commands were ``signoff sim signoff/iritxdac.toml ripple
+settle --corner C --samples 0 -j 1 --out build/crossings2/NAME`` with
+``--at temp=85`` on ss_cold for ss, 1.08 V, 85 C and ``--at vdd=1.08 --at
+vddd=1.08`` on ff_hot for ff, 1.08 V, 85 C. The two crossings of passives
+against transistors are the ``run.sp`` of the ss_cold and ff_hot runs with
+the resistor and capacitor corners swapped, run by hand with ngspice in
+``build/crossings2/ss_bcs`` and ``build/crossings2/ff_wcs``. The wake and
+idle crossings above were not run again after the resize.

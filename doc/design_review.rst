@@ -148,14 +148,14 @@ named in each case. Each case is fixed at its cause.
        voltage, with an Early voltage near 2 V, and the cascode 59 mV, so
        vcn's share of the supply ripple reached the output and the
        full-scale ripple row held by 0.19 dB.
-     - The unit is 3 um by 3 um (9 um2, sigma 1.4 %), its cascode 3 um wide,
-       the switch 1.25 um a unit, the reference and its copies rescaled, and
-       R2 set so that the reference unit sits at the array units' Vds.
+     - The unit source is 3 um by 2.35 um (7.05 um2, W/L 1.28, sigma
+       1.4 %), its cascode 3 um wide, the switch 2 um a unit, the
+       reference and its copies rescaled, vcn made by a replica of the
+       reference cascode gate, and R4 set so that the units sit 12 mV over
+       the reference unit's Vds.
      - ripple bench, every corner and sample: prints the source, cascode and
-       on-switch margins over saturation at full scale. The one-unit cell's
-       cascode misses 50 mV in one mismatch sample at ss_cold and at ss,
-       1.08 V, 85 C, so the check warns without failing the run, and both
-       misses are on the pending list.
+       on-switch margins over saturation at full scale and fails its run
+       under 50 mV. Corner crossings: ripple at each crossing.
    * - 2
      - serious
      - vcn followed 10.7 % of the vdda ripple, mostly the reference

@@ -113,23 +113,35 @@ Cascode out of saturation when slow and hot
    ss, 1.08 V, 85 C (hand runs of signoff sim on the ripple bench, no
    mismatch). There the source and cascode share only 77 mV between them,
    because the switch's gate drive and the two saturation voltages leave no
-   more, so no vcn serves. Wider switches and cascodes would raise the
-   common node and lower the cascodes' saturation voltage, and change the
-   drawn unit and switch row; this stays listed.
+   more, so no vcn serves.
+
+   The source is now 3 um by 2.35 um (7.05 um2, W/L 1.28, no less area
+   than the first unit's 7 um2), which lowers its saturation voltage by
+   about 20 mV, and the switch is 2 um a unit, which lifts the common node
+   by about 35 mV. R4 is 5 % longer than R2 scaled, so the units sit 12 mV
+   over the reference unit's Vds, because at ff, 1.08 V, 85 C the source
+   read 51 mV with R4 at 9.5 um. With the resize the margins of source,
+   cascode and switch read 95.7, 94.1 and 400 mV at ss_cold, 75.8, 379 and
+   220 mV at ff_hot, 68.4, 66.1 and 301 mV at ss, 1.08 V, 85 C and 60.3,
+   172 and 203 mV at ff, 1.08 V, 85 C (Corner crossings). The wider
+   switches add capacitance on the common nodes, so the full-scale ripple
+   fell from 47.7 to 46.2 dB at ss_cold, and the vlow bump rose from 78 to
+   95 mV at ff_hot.
 
 Cascode margin of the one-unit cell
    In the CI run on commit d87aa29, mismatch sample 4 at ss_cold read the
    cascode of cell 15, the one-unit cell, 27.5 mV over its saturation
    voltage at full scale, against 55.7 mV without mismatch and 57 to 60 mV
    in the other three samples, so the ripple bench's saturation check
-   failed that run and with it both ripple rows. The cell's common node
-   hangs on a single 1.25 um switch finger at minimum length, whose
-   threshold voltage has a sigma near 10 mV, so that node carries the
-   widest spread of any cell. Lowering vcn cannot serve, because the
-   source's margin at ff_hot (71 mV) has no more to give. A wider switch and
-   cascode, or a longer switch for the binary cells, would mend it and
-   change the drawn core. Until then the check prints its warning without
-   failing the run, and the miss is listed.
+   failed that run and with it both ripple rows. Part of that spread was
+   the bench's own: each saturation probe is a kit device biased at the
+   core's node voltages, and it took a mismatch draw of its own, so its
+   reading carried the threshold of a device that is not in the circuit.
+   The probes now take no draw (mm_ok=0), and with the resize of Cascode
+   out of saturation when slow and hot the four ss_cold samples read 88.1
+   to 98.7 mV for the cascode and 92.2 to 98.2 mV for the source (signoff
+   sim of the ripple bench at ss_cold, 4 samples, commit f9c1145). The
+   check fails its run again under 50 mV.
 
 Driver and clock buffer
 -----------------------
