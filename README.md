@@ -112,15 +112,16 @@ away from the outputs.
 
 | Quantity | Value |
 |---|---|
-| core size | 163.94 um x 96.34 um (15,794 um2) |
+| core size | 163.94 um x 97.84 um (16,040 um2) |
 | unit pitch | 9.16 um x 4.235 um |
-| wiring capacitance of outp, outn | 95.0 fF, 94.6 fF |
+| wiring capacitance of outp, outn | 122.4 fF, 121.6 fF |
 | coupling of vbn and vcn to outp and outn | 0 fF |
-| coupling of vbn and vcn to the cells' common nodes | 38 fF and 64 fF in all |
-| extracted devices, capacitors | 1158, 2367 |
+| coupling of vbn and vcn to the cells' common nodes | 30 fF and 64 fF in all |
+| extracted devices, capacitors | 1158, 2369 |
 
 The figures are from `signoff extract signoff/core.toml core` on commit
-d4e26f6, where layout/core.tcl last changed. doc/core_layout.png is
+f9c1145, where layout/core.tcl last changed (unit source 3 um by 2.35 um,
+switches 2 um a unit). doc/core_layout.png is
 layout/plot.py's plot of the same GDS.
 
 ## Building and testing
