@@ -13,6 +13,11 @@ xloadn vdda outn load
 
 xdac code7 code6 code5 code4 code3 code2 code1 code0 clk en iref outp outn ready vdda vddd 0 iritxdac
 
+* The default sparse solver can order this matrix into 300,000 fill-ins,
+* which made each factor 700 times slower with the supplies apart; KLU keeps
+* about 1,500 (Design failures, Idle run over the time-out)
+.options klu
+
 .save i(vdda)
 
 .control

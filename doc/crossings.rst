@@ -170,6 +170,33 @@ not measured. Design review case 5 (en and fast at vddd level on PMOS gates on
 vdda) is therefore covered by the two wake runs and by the hand run at vdda
 1.08 V only.
 
+The time was spent in the sparse solver's ordering of the matrix, not in
+the circuit (Design failures, Idle run over the time-out). On commit
+f9c1145 both runs ended in about 3 minutes, and they read the same figures
+with the idle bench on KLU, which it now uses:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 15 15
+
+   * - Crossing
+     - Command
+     - Figure
+     - Result
+   * - ff, vdda 1.32 V, vddd 1.08 V, 85 C
+     - ``signoff sim signoff/iritxdac.toml idle --corner ff_hot --at vdd=1.32 --at vddd=1.08 --samples 0 -j 1``
+     - 2.69 uA
+     - met (at most 5 uA), and 1.69 uA over the 1 uA budget
+   * - ff, vdda 1.08 V, vddd 1.32 V, 85 C
+     - ``signoff sim signoff/iritxdac.toml idle --corner ff_hot --at vdd=1.08 --at vddd=1.32 --samples 0 -j 1``
+     - 2.73 uA
+     - met, and 1.73 uA over the budget
+
+At ff_hot itself the same commit reads 2.76 uA. The disabled current hardly
+depends on the supply pair, because almost all of it is the array's
+leakage, set by the unit sources at a gate voltage of 0 (signoff/pending,
+idle_budget).
+
 After the vcn change
 --------------------
 

@@ -143,6 +143,32 @@ Cascode margin of the one-unit cell
    sim of the ripple bench at ss_cold, 4 samples, commit f9c1145). The
    check fails its run again under 50 mV.
 
+Array leakage while disabled
+   The disabled vdda current at ff_hot reads 2.76 uA on commit f9c1145
+   against the 1 uA budget (2.52 uA before the unit went to 3 x 2.35 um). An
+   operating point of the idle bench at ff_hot, which agrees with its
+   transient to 0.2 %, puts 2.55 uA of it in the array. Every unit stack
+   carries 10.0 nA from the on switch of its cell through the cascode and
+   source. vbn sits at 12 uV and vcn at 0.14 mV, so the power-down pulls
+   work, but the unit source's threshold is only 0.14 V at ff, 85 C, and
+   with its gate at vss and 47 mV across it the source still conducts 10 nA.
+   The bias draws the other 0.21 uA: 84 nA through M22 into the mirror input
+   (M24 and M8 leak 82 nA with their gates at vss), 59 nA from the reference
+   source's 1 Mohm through the open input switch (M5 and M23), 36 and 18 nA
+   through the off mirror outputs M11 and M12, and 12 nA in the enable
+   inverters. With the supplies apart the array draws nearly as much, 2.53
+   uA at vdda 1.08 V and vddd 1.32 V. So no change to the bias reaches the
+   budget.
+
+   Turning both switches of every cell off while disabled would put a third
+   off device in each stack. With the core alone at ff_hot, vbn and vcn at
+   vss and the outputs at 1.32 V, the array drew 2.55 uA at mid-scale,
+   1.59 uA with both switch gates at vlow's disabled level of 58 mV and
+   1.05 uA with both at vss. Even the last does not reach the budget with
+   the bias added, and it would give up the mid-scale hold while disabled,
+   so it was not taken. Longer units would undo the headroom the unit was
+   resized for. The miss is listed (idle_budget).
+
 Driver and clock buffer
 -----------------------
 
@@ -174,6 +200,31 @@ vlow bump over budget
 Slow settle runs
    The default sparse solver took about 900 s for the settle bench. With
    KLU it takes about 100 s and gives the same figures.
+
+Idle run over the time-out
+   The idle runs at ff, 85 C with vdda 1.32 V and vddd 1.08 V, and with
+   the supplies the other way round, ran past signoff's 30 minutes on the
+   bias before 41efa9d (Corner crossings). The circuit was not at fault.
+   Rerun on a70821e, the operating point at vdda 1.32 V alone took
+   5 minutes and landed within 20 mV of the current circuit's at every
+   node. In the current circuit's run at that pair, once ctrl's outputs
+   settle in the first nanosecond, only the clock pin and the gated node
+   behind it in the clock buffer (86 mV) move, and vdda averages 2.69 uA.
+   A profile of the old run's first 0.1 ns counted the same 182 Newton
+   iterations and 64 accepted steps as the current circuit's, none
+   rejected. The difference was in the matrix: the default sparse solver
+   had ordered it into 304,120 fill-ins against 3,585, so each factor took
+   about 700 times as long, and factoring took 524 of the 554 s. That
+   ordering follows the values in the matrix at its first factor. On the
+   same commit it gave 22,376 fill-ins with both supplies at 1.08 V, the
+   pair that took 3 minutes, and 163,206 with both at 1.32 V. KLU orders
+   the matrix from its pattern, kept 1,495 fill-ins and took 9 s for the
+   same 0.1 ns. On the current circuit the default solver happens to order
+   well and the idle runs end in about 3 minutes either way, but the idle
+   bench now runs on KLU so that the next change to the netlist cannot
+   bring the time-out back. Both solvers read 2.6913 uA at vdda 1.32 V and
+   vddd 1.08 V. These were hand runs of the run.sp of signoff sim with
+   ``rusage all``, on a70821e and on f9c1145.
 
 Measurement
 -----------
