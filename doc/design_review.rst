@@ -172,7 +172,10 @@ named in each case. Each case is fixed at its cause.
        wake-up row was pending when it was not.
      - R1 is 13 kohm and the bypass a quarter of its size, so both errors
        shrink at the cause, and the drive cascode sits on vcnr. The note is
-       corrected.
+       corrected. Later the bypass gates swing to a clamp that follows
+       M16's threshold, M18 pulls vbn to vbnd instead of vss, and vcn
+       settles faster (Design failures, vbn high before fast drops at
+       ss_cold, and the two cases after it).
      - wake bench, every corner: prints vbn_error_mv and current_error_pct
        when ready rises.
    * - 4

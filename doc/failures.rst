@@ -169,6 +169,64 @@ Array leakage while disabled
    so it was not taken. Longer units would undo the headroom the unit was
    resized for. The miss is listed (idle_budget).
 
+vbn high before fast drops at ss_cold
+   On f9c1145 the wake bench at ss_cold read a current error of 0.081 %
+   when ready rose, with vbn 0.105 mV above the settled copy's 10 ns before
+   fast fell (0.154 % and 0.16 mV in the CI run before the resize). Node by
+   node, the reference pin, vcnr, pgate and vlow matched the settled copy
+   within 4 uV by 140 ns, but vcn was still 0.9 mV low and rising with a
+   time constant of 14 ns: while fast is high vcn charges from the replica
+   (R4 and M15, 1.4 kohm) through the bypass (0.47 kohm) into C3 and the
+   cascode gates, 7.6 pF. The units' drains rose with vcn, and the gate
+   charge the units gave up held vbn above vbnd, which the bypass and the
+   drive diode (0.64 kohm and 19 pF) drained no faster than vcn moved. The
+   clock and ctrl took no part: the same blocks with en and fast from
+   sources and no clock read 0.080 %. The settled copy is a fair copy, so
+   the fix is in the bias. C3 is 2 pF and R3 120 um (62 kohm), which puts
+   vcn's pole near 0.6 MHz at ss_cold instead of 0.95 MHz, and the time
+   constant while fast is high falls to 8 ns. vbn is then within 8 uV of
+   the settled copy before fast falls. R3 at 63.5 um, which only kept the
+   pole, read 45.6 dB on the full-scale ripple row at ss_cold against
+   46.2 dB before; C3 at 1.5 pF with R3 at 90 um and the vcn bypass halved
+   read 46.0 dB; and the vcn bypass doubled (M26 at 32 um) made vcn step
+   2.6 mV when fast fell, a current error of 0.20 % (hand runs of a deck of
+   the wake bench's blocks without ctrl and the clock, fast falling at
+   155.5 ns, and of signoff sim's ripple deck, ss_cold).
+
+Bypass charge at tt and ff_hot
+   With its gate on fast, M16 had 0.07 V over its threshold at ss_cold but
+   0.31 V at tt and 0.56 V at ff_hot, and the channel charge it left on vbn
+   stepped vbn by -0.01, -0.14 and -0.32 mV when fast fell. At ff_hot the
+   leakage across R1 (Leakage of the vbn power-down pull) took back 0.13 mV
+   of that, and the wake bench read current errors of -0.074 % at tt and
+   -0.121 % at ff_hot on f9c1145. Halving the bypass cut the step at ff_hot
+   to 40 % but left vbn 0.36 mV low at ss_cold when fast fell. The bypass
+   gates now swing from 0 to a clamp, a 1 um short NMOS like M16 above a
+   PMOS diode, fed 8 uA from vddd by a mirror of ivlow: 0.12 to 0.14 V over
+   M16's threshold at tt and ff_hot, and 1.06 V at ss_cold, where the clamp
+   asks for more than vddd. M17's gate swings by the same clamp, so the two
+   overlap charges keep the balance they had at ss_cold, and M16 and M17
+   grew to 36 and 40 um for the smaller drive at ss_cold. The step is now
+   -0.01 mV at ss_cold and -0.05 mV at tt and ff_hot. Clamping M16 alone,
+   with M17 still on fastb, stepped vbn by +0.31 mV at ff_hot (an ideal
+   source in a hand run), and a clamp of a short NMOS above a unit NMOS
+   diode sat at 1.00 V at ss_cold, where it left vbn 1.75 mV low when fast
+   fell.
+
+Leakage of the vbn power-down pull
+   At ff_hot M18, with its source on vss and vbn at 0.36 V, leaked 4.4 nA,
+   and the units' gates 6.3 nA more. Across R1 that put the settled vbn
+   0.125 mV below vbnd, a drop that the bypass hides until fast falls.
+   M18's source is now on vbnd, which M19 pulls to vss while en is low, so
+   it has no drain voltage while enabled, and the drop is 0.074 mV, the
+   units' own gate leakage. M21 still leaks about 5 nA off vcn at ff_hot,
+   0.32 mV across the longer R3; with the vcn bypass's own step of 0.45 to
+   0.6 mV, vcn sits 0.7 mV above the settled copy at ready at ff_hot, which
+   moves the array current by about 0.02 %. With the three changes the wake
+   bench reads current errors of 0.038 %, 0.016 % and 0.053 % at ss_cold,
+   tt and ff_hot, with vbn 0.019, 0.000 and 0.045 mV off the settled copy,
+   and the wake figure is unchanged at 164.7 ns (signoff sim, no mismatch).
+
 Driver and clock buffer
 -----------------------
 

@@ -51,8 +51,8 @@ scaled by 100/250 and 5 % longer, so
 the units sit 12 mV over the reference
 unit's Vds, which the source needs
 at ff, 1.08 V, 85 C} 1860 -420 0 0 0.15 0.15 {}
-T {20 kohm and C3 filter vcn near
-0.9 MHz, because iref ripple
+T {62 kohm and C3 filter vcn near
+0.6 MHz, because iref ripple
 mirrored onto vcnd reached the
 output through the cascodes} 2370 -540 0 0 0.15 0.15 {}
 T {vcn bypass while fast
@@ -60,17 +60,20 @@ is high, PMOS half,
 well on vcnd} 1930 -350 0 0 0.15 0.15 {}
 T {NMOS half, which carries
 the start while vcn is low} 1930 -250 0 0 0.15 0.15 {}
-T {5 pF
-on vcn} 2440 -370 0 0 0.15 0.15 {}
-T {bypass while fast is high, a quarter
-of the first size: the smaller channel
-charge leaves under 0.05 % on the
-units when it opens} 3050 -860 0 0 0.15 0.15 {}
+T {C3, 2 pF: with 5 pF, vcn was
+still rising when fast fell at
+ss_cold, and the units' gate
+charge carried it onto vbn} 2620 -420 0 0 0.15 0.15 {}
+T {bypass while fast is high: 36 um,
+because the clamped gate leaves M16
+only 0.05 V over its threshold at
+ss_cold} 3050 -860 0 0 0.15 0.15 {}
 T {PMOS half, well on vbnd to keep
-the supply ripple off vbn} 3050 -720 0 0 0.15 0.15 {}
+the supply ripple off vbn; 40 um
+matches M16's overlap} 3050 -720 0 0 0.15 0.15 {}
 T {13 kohm with about 28 pF on vbn: pole
-near 0.45 MHz, and 14 nA of leakage at
-ff_hot drops only 0.18 mV} 3050 -630 0 0 0.15 0.15 {}
+near 0.45 MHz; the units' 6 nA of gate
+leakage at ff_hot drops 0.07 mV} 3050 -630 0 0 0.15 0.15 {}
 T {hold capacitor,
 4 pF} 3180 -490 0 0 0.15 0.15 {}
 T {power-down pulls: the two on the filtered lines
@@ -95,6 +98,25 @@ T {bypass} 2800 -960 0 0 0.4 0.4 {}
 T {bypass} 2120 -60 0 0 0.4 0.4 {}
 T {power-down} 2400 0 0 0 0.4 0.4 {}
 T {enable and fast logic} 3760 -860 0 0 0.4 0.4 {}
+T {source on vbnd, so it has
+no drain voltage while
+enabled and its 4 nA at
+ff_hot stays off R1} 3330 -280 0 0 0.15 0.15 {}
+T {bypass gate drive} 5200 -960 0 0 0.4 0.4 {}
+T {8 uA from vddd, mirrored
+from ivlow, so it stops
+while en is low} 5440 -900 0 0 0.15 0.15 {}
+T {clamp: a 1 um short NMOS like
+M16 over a PMOS diode, 0.12 V
+over M16's threshold at tt and
+ff_hot; at ss_cold it asks for
+more than vddd and sits 20 mV
+below it} 5440 -590 0 0 0.15 0.15 {}
+T {both bypass gates swing from 0 to the clamp, so M16's and
+M17's overlap charges match at every corner and M16's
+channel charge stays as small as at ss_cold: with the gates
+on fast and fastb, vbn stepped -0.32 mV at ff_hot when fast
+fell} 5480 -320 0 0 0.15 0.15 {}
 N -350 -660 -380 -660 {lab=iref}
 N -380 -660 -380 -520 {lab=iref}
 N -380 -520 -350 -520 {lab=iref}
@@ -219,7 +241,7 @@ N 2920 -620 2820 -620 {lab=vbnd}
 N 2950 -560 3440 -560 {lab=vbn}
 N 3160 -500 3160 -120 {lab=vss}
 N 3300 -350 3300 -560 {lab=vbn}
-N 3300 -290 3300 -120 {lab=vss}
+N 3300 -290 3300 -230 {lab=vbnd}
 N 3300 -320 3370 -320 {lab=vss}
 N 3370 -320 3370 -120 {lab=vss}
 N -560 -120 2630 -120 {lab=vss}
@@ -264,6 +286,67 @@ N 4800 -620 5000 -620 {lab=fastb}
 N 3920 -760 4330 -760 {lab=vdda}
 N 4800 -760 5000 -760 {lab=vddd}
 N 3920 -360 4890 -360 {lab=vss}
+N 5260 -900 5410 -900 {lab=vddd}
+N 5320 -860 5320 -900 {lab=vddd}
+N 5320 -830 5410 -830 {lab=vddd}
+N 5410 -830 5410 -900 {lab=vddd}
+N 5280 -830 5260 -830 {lab=ivlow}
+N 5320 -800 5320 -760 {lab=clamp}
+N 5320 -760 5320 -620 {lab=clamp}
+N 5320 -620 5320 -590 {lab=clamp}
+N 5280 -560 5260 -560 {lab=clamp}
+N 5260 -560 5260 -620 {lab=clamp}
+N 5260 -620 5320 -620 {lab=clamp}
+N 5320 -530 5320 -520 {lab=clamp_mid}
+N 5320 -520 5320 -500 {lab=clamp_mid}
+N 5320 -470 5360 -470 {lab=clamp_mid}
+N 5360 -470 5360 -520 {lab=clamp_mid}
+N 5360 -520 5320 -520 {lab=clamp_mid}
+N 5280 -470 5260 -470 {lab=vss}
+N 5260 -470 5260 -420 {lab=vss}
+N 5320 -440 5320 -420 {lab=vss}
+N 5260 -420 5320 -420 {lab=vss}
+N 5320 -420 5320 -360 {lab=vss}
+N 5320 -560 5410 -560 {lab=vss}
+N 5410 -560 5410 -360 {lab=vss}
+N 5320 -760 5820 -760 {lab=clamp}
+N 5820 -760 5910 -760 {lab=clamp}
+N 5910 -760 6320 -760 {lab=clamp}
+N 6320 -760 6410 -760 {lab=clamp}
+N 5820 -710 5820 -760 {lab=clamp}
+N 5820 -680 5910 -680 {lab=clamp}
+N 5910 -680 5910 -760 {lab=clamp}
+N 5780 -680 5760 -680 {lab=fastb}
+N 5760 -680 5760 -620 {lab=fastb}
+N 5760 -620 5760 -460 {lab=fastb}
+N 5760 -460 5780 -460 {lab=fastb}
+N 5680 -620 5760 -620 {lab=fastb}
+N 5820 -650 5820 -620 {lab=bypass_n}
+N 5820 -620 5820 -490 {lab=bypass_n}
+N 5820 -620 5980 -620 {lab=bypass_n}
+N 5820 -430 5820 -360 {lab=vss}
+N 5820 -460 5910 -460 {lab=vss}
+N 5910 -460 5910 -360 {lab=vss}
+N 6320 -710 6320 -760 {lab=clamp}
+N 6320 -680 6410 -680 {lab=clamp}
+N 6410 -680 6410 -760 {lab=clamp}
+N 6280 -680 6260 -680 {lab=fast}
+N 6260 -680 6260 -620 {lab=fast}
+N 6260 -620 6260 -460 {lab=fast}
+N 6260 -460 6280 -460 {lab=fast}
+N 6180 -620 6260 -620 {lab=fast}
+N 6320 -650 6320 -620 {lab=bypass_p}
+N 6320 -620 6320 -490 {lab=bypass_p}
+N 6320 -620 6480 -620 {lab=bypass_p}
+N 6320 -430 6320 -360 {lab=vss}
+N 6320 -460 6410 -460 {lab=vss}
+N 6410 -460 6410 -360 {lab=vss}
+N 5260 -360 5320 -360 {lab=vss}
+N 5320 -360 5410 -360 {lab=vss}
+N 5410 -360 5820 -360 {lab=vss}
+N 5820 -360 5910 -360 {lab=vss}
+N 5910 -360 6320 -360 {lab=vss}
+N 6320 -360 6410 -360 {lab=vss}
 C {iopin.sym} -560 -820 0 1 {name=p1 lab=vdda}
 C {iopin.sym} 5000 -760 0 0 {name=p2 lab=vddd}
 C {iopin.sym} -560 -120 0 1 {name=p3 lab=vss}
@@ -293,8 +376,8 @@ C {lab_pin.sym} 2240 -300 0 1 {name=l17 sig_type=std_logic lab=fastb}
 C {lab_pin.sym} 2240 -240 0 1 {name=l18 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 2520 -320 0 0 {name=l19 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2920 -900 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2920 -760 0 1 {name=l21 sig_type=std_logic lab=fast}
-C {lab_pin.sym} 2920 -700 0 1 {name=l22 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 2920 -760 0 1 {name=l21 sig_type=std_logic lab=bypass_n}
+C {lab_pin.sym} 2920 -700 0 1 {name=l22 sig_type=std_logic lab=bypass_p}
 C {lab_pin.sym} 3260 -320 0 0 {name=l23 sig_type=std_logic lab=enb}
 C {lab_wire.sym} 3160 -120 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 860 -820 0 0 {name=l25 sig_type=std_logic lab=vdda}
@@ -323,8 +406,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -740 0 0 {name=M12 l=1u w=128u ng=32 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -740 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -480 0 0 {name=M13 l=0.5u w=192u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -320 0 1 {name=M14 l=2.35u w=192u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -780 3 0 {name=M16 l=0.13u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 -680 3 1 {name=M17 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -780 3 0 {name=M16 l=0.13u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2920 -680 3 1 {name=M17 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -320 0 0 {name=M15 l=2.35u w=96u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -320 3 0 {name=M26 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -220 3 1 {name=M31 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -335,7 +418,24 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -320 0 0 {name=M21 l=1u w=0.5u ng=1 m=1 mode
 C {sg13g2_pr/rppd.sym} -110 -700 3 0 {name=R2 w=1e-6 l=9.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2920 -560 3 1 {name=R1 w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 3160 -530 0 0 {name=C1 w=52e-6 l=52e-6 model=cap_cmim m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2240 -440 3 0 {name=R3 w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2420 -410 0 0 {name=C3 w=58e-6 l=58e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2240 -440 3 0 {name=R3 w=0.5e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2420 -410 0 0 {name=C3 w=36.5e-6 l=36.5e-6 model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1820 -400 0 0 {name=R4 w=2.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 1740 -340 0 0 {name=l99 sig_type=std_logic lab=vcnb}
+C {lab_pin.sym} 3300 -230 0 1 {name=l31 sig_type=std_logic lab=vbnd}
+C {lab_pin.sym} 5260 -900 0 0 {name=l32 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 5260 -830 0 0 {name=l33 sig_type=std_logic lab=ivlow}
+C {lab_pin.sym} 5260 -360 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5680 -620 0 0 {name=l35 sig_type=std_logic lab=fastb}
+C {lab_pin.sym} 5980 -620 0 1 {name=l36 sig_type=std_logic lab=bypass_n}
+C {lab_pin.sym} 6180 -620 0 0 {name=l37 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 6480 -620 0 1 {name=l38 sig_type=std_logic lab=bypass_p}
+C {lab_wire.sym} 5320 -700 0 1 {name=l39 sig_type=std_logic lab=clamp}
+C {lab_wire.sym} 5320 -510 0 1 {name=l40 sig_type=std_logic lab=clamp_mid}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -830 0 0 {name=M32 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 -560 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -470 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -680 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -460 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 -680 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 -460 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
