@@ -58,7 +58,7 @@ def read_run(log):
 def main():
     if len(sys.argv) < 4:
         fail("usage: ci_time.py RUN_NAME WALL_MINUTES RUN_FOLDER [RUN_FOLDER ...]")
-    name = sys.argv[1]
+    run_name = sys.argv[1]
     wall_minutes = float(sys.argv[2])
     logs = []
     for folder in sys.argv[3:]:
@@ -92,7 +92,7 @@ def main():
     print(title)
     print("=" * len(title))
     print()
-    print(f"Run: {name}.")
+    print(f"Run: {run_name}.")
     print()
     print("CPU is the user time that ngspice reports for its analyses in each run")
     print("(its 'rusage' command), summed over the bench's runs; the logic bench's")

@@ -254,6 +254,9 @@ vlow bump over budget
    befe894. With the switches at 1.25 um a unit and the core extracted,
    the CI run on commit d87aa29 read 46, 27 and 78 mV, recovered in 2.9,
    3.5 and 2.4 ns, with settling at 0.99, 1.05 and 0.68 ns.
+   With the switches at 2 um a unit the CI run on commit 15c74cc read 56,
+   33 and 95 mV, recovered in 3.1, 3.8 and 2.5 ns, with settling at 1.16,
+   1.17 and 0.81 ns, still less than half the 2.5 ns of the row.
 
 Slow settle runs
    The default sparse solver took about 900 s for the settle bench. With

@@ -49,51 +49,45 @@ slowly to vlow, so both switches of a pair are never off together.
 
 ## Results
 
-Figures of `signoff run` in the CI run of 2026-12-25 on commit d87aa29
-(`.ci/run` on a clean clone, 47.0 minutes on 8 cores, 192.5 CPU minutes in
+Figures of `signoff run` in the CI run of 2026-12-25 on commit 15c74cc
+(`.ci/run` on a clean clone, 53.1 minutes on 8 cores, 208.2 CPU minutes in
 the benches; Measured CI time), copied from that run's spec/table.md. The
 core's own configuration (signoff/core.toml) ended SIGNOFF PASS: DRC clean,
-LVS matched, settling 1.0522 ns at worst (ss_cold) on the extraction. The
-macro's ended SIGNOFF FAIL for three items. Both ripple rows read no value at
-ss_cold in mismatch sample 4, because the bench then failed its own run when
-the one-unit cell's cascode read 27.5 mV over saturation, under the 50 mV
-that the check asked for; and the planted circuit fault, aimed at the
-full-scale ripple row, could not be judged against a row that already
-failed. The next commit makes that check warn instead of failing the run
-and lists the miss (signoff/pending, saturation_margin_gate). With that
-change, a hand run of `signoff sim signoff/iritxdac.toml ripple --corner
-ss_cold --samples 4` read 97.5 to 100.3 dB at mid-scale and 47.67 to
-47.80 dB at full scale, and at tt and ff_hot the CI run's own samples read
-at least 97.2 dB and 50.1 dB. On commit 4596d0a, in a clean clone, the
-twelve ripple runs of the rows all printed their figures (47.67 dB at
-worst, at full scale at ss_cold), in a `signoff run --only faults` that was
-stopped before it ended. No whole CI run was made on that commit before
-this table was written.
+LVS matched, settling 1.1748 ns at worst (ss_cold) on the extraction, and
+the planted layout fault caught. The macro's ended SIGNOFF OPEN: every
+transistor row is met at every corner and mismatch sample, the planted
+circuit fault was caught by the full-scale ripple row, and what stays open
+is on signoff/pending (the model, the logic bench and flow, and the two
+faults that come with them).
 
 Every row that simulates the core uses its extraction (capacitance only);
 the bias, drivers, clock buffer and ctrl are schematics. signoff labels
 those rows "met on the schematic" because of the blocks that are not drawn.
 The model and logic-flow rows are not built yet and read "not measured".
+The dnl row is the one transistor row judged without the drivers: its static
+sweep sets the switch gates at the drivers' DC levels, because with the 19
+drivers in, its mismatch runs took up to 20 minutes each (signoff/pending,
+dnl_drivers).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Judged on |
 |---|---|---|---|---|---|---|---|---|
-| full-scale step to within 0.5 LSB, from the latch clock edge; extracted core | at most 2.5 | 1.0522 | ns | ss_cold | 0.67861 | 1.0522 | met on the schematic | extracted core, other blocks schematic |
-| largest \|DNL\| of a 256-code static sweep, fixed-seed mismatch, every corner | at most 0.5 | 0.22887 | LSB | ss_cold sample 7 | 0.058586 | 0.22887 | met on the schematic | extracted core, other blocks schematic |
-| 20 mV 10 MHz ripple on vdda against the differential output it causes, at mid-scale; extracted core with mismatch | at least 40 |  | dB |  |  |  | not measured | extracted core, other blocks schematic |
-| as ripple_midscale, at full scale | at least 40 |  | dB |  |  |  | not measured | extracted core, other blocks schematic |
+| full-scale step to within 0.5 LSB, from the latch clock edge; extracted core | at most 2.5 | 1.1748 | ns | ss_cold | 0.80568 | 1.1748 | met on the schematic | extracted core, other blocks schematic |
+| largest \|DNL\| of a 256-code static sweep, fixed-seed mismatch, every corner | at most 0.5 | 0.21927 | LSB | ss_cold sample 2 | 0.072048 | 0.21927 | met on the schematic | extracted core, bias schematic, switch gates set at the drivers' levels (listed) |
+| 20 mV 10 MHz ripple on vdda against the differential output it causes, at mid-scale; extracted core with mismatch | at least 40 | 94.277 | dB | ff_hot sample 1 | 94.277 | 99.896 | met on the schematic | extracted core, other blocks schematic |
+| as ripple_midscale, at full scale | at least 40 | 47.16 | dB | ss_cold sample 4 | 47.16 | 49.265 | met on the schematic | extracted core, other blocks schematic |
 | from enable to the differential output within 0.5 LSB of mid-scale and ready high, whichever is later | at most 200 | 164.71 | ns | ss_cold | 164.68 | 164.71 | met on the schematic | extracted core, other blocks schematic |
-| vdda current while disabled, reference input off | at most 5 | 2.5171 | uA | ff_hot | 2.5171 | 2.5171 | met on the schematic | extracted core, other blocks schematic |
-| both supplies, full-scale tone near 10 MHz, logic included as transistors | at most 7 | 4.2381 | mW | tt | 4.2381 | 4.2381 | met on the schematic | extracted core, other blocks schematic |
+| vdda current while disabled, reference input off | at most 5 | 2.7614 | uA | ff_hot | 2.7614 | 2.7614 | met on the schematic | extracted core, other blocks schematic |
+| both supplies, full-scale tone near 10 MHz, logic included as transistors | at most 7 | 4.1886 | mW | tt | 4.1886 | 4.1886 | met on the schematic | extracted core, other blocks schematic |
 | model, coherent tone near 10 MHz, 4096 samples; parameters from the same corner and mismatch sample | at least 45 |  | dB |  |  |  | not measured | model (not built) |
 | largest difference between the model's and the transistors' static transfer over 256 codes | at most 0.15 |  | LSB |  |  |  | not measured | model (not built) |
-| whole circuit, logic through d_cosim, coherent tone near 10 MHz, short record | at least 45 | 51.327 | dB | tt | 51.327 | 51.327 | met on the schematic | extracted core, other blocks schematic |
-| whole circuit from enable: full-scale steps and every segment boundary, each settled sample against the ideal line | at most 0.5 | 0.055088 | LSB | ss_cold | 0.01222 | 0.055088 | met on the schematic | extracted core, other blocks schematic |
+| whole circuit, logic through d_cosim, coherent tone near 10 MHz, short record | at least 45 | 51.301 | dB | tt | 51.301 | 51.301 | met on the schematic | extracted core, other blocks schematic |
+| whole circuit from enable: full-scale steps and every segment boundary, each settled sample against the ideal line | at most 0.5 | 0.028714 | LSB | ff_hot | 0.018685 | 0.028714 | met on the schematic | extracted core, other blocks schematic |
 | self-checking bench around the model | at most 0 |  |  |  |  |  | not measured | logic |
 | outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
 | worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | logic |
 | worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | logic |
 | violations left after detailed routing | at most 0 |  |  |  |  |  | not measured | logic |
-| ripple at 100 MHz, worse of mid-scale and full scale; extracted core | at least 30 | 58.076 | dB | ss_cold | 58.076 | 67.112 | met on the schematic (stretch) | extracted core, other blocks schematic |
+| ripple at 100 MHz, worse of mid-scale and full scale; extracted core | at least 30 | 52.742 | dB | ss_cold | 52.742 | 60.433 | met on the schematic (stretch) | extracted core, other blocks schematic |
 | model, two tones near 10 MHz | at most -50 |  | dBc |  |  |  | not measured (stretch) | model (not built) |
 
 ## Layout
