@@ -13,7 +13,8 @@ set stub_y 1.75
 # com buses and switch rows
 set bus_top -1.75
 set bus_pitch 0.55
-set switch_y -14.95
+set switch_width 2.0
+set switch_y [expr {-12.95 - $switch_width}]
 set switch_start 0.85
 set switch_gap 1.325
 set finger 0.51
@@ -21,12 +22,12 @@ set finger 0.51
 set unit_right 5.16
 set array_right [expr {17 * $pitch_x + $unit_right}]
 set top_edge [expr {18 * $pitch_y + 1.1}]
-set bottom_edge [expr {$switch_y - 5.5}]
+set bottom_edge [expr {$switch_y - 3.5 - $switch_width}]
 set left_edge -1.5
 set right_edge [expr {$array_right + 1.5}]
 
 set unit_device {nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 100}
-set switch_device {w 2 l 0.13 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1}
+set switch_device [list w $switch_width l 0.13 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
 
 proc um {value} {
     format %.3f $value
@@ -271,9 +272,12 @@ proc draw_switch {cell left} {
     set x [expr {$left + 0.15 + $half}]
     set yp $::switch_y
     set yn $::switch_n
-    # the fingers grow away from the com block between the rows
-    device xsp$cell $x [expr {$yp + 0.375}] 0 nf $units {*}$::switch_device
-    device xsn$cell $x [expr {$yn - 0.375}] v nf $units {*}$::switch_device
+    # finger tips, away from the com block between the rows, which stays put
+    # as the fingers grow
+    set tip [expr {$::switch_width - 0.625}]
+    set centre [expr {$tip - $::switch_width / 2.0}]
+    device xsp$cell $x [expr {$yp + $centre}] 0 nf $units {*}$::switch_device
+    device xsn$cell $x [expr {$yn - $centre}] v nf $units {*}$::switch_device
 
     # drain stripes to the output straps on the outer bands, sources to the com block
     for {set k 0} {$k <= $units} {incr k} {
@@ -304,16 +308,16 @@ proc draw_switch {cell left} {
 
     # gates out to metal5 lines beside the pair, down to the pins
     set gate_p [expr {$left - 0.35}]
-    rect m1 [expr {$gate_p - 0.15}] [expr {$yp + 1.42}] [expr {$x - $half}] [expr {$yp + 1.58}]
-    rect m1 [expr {$gate_p - 0.15}] [expr {$yp + 1.46}] [expr {$gate_p + 0.15}] [expr {$yp + 1.76}]
-    stack $gate_p [expr {$yp + 1.61}] 1 5
-    rect m5 [expr {$gate_p - 0.15}] $::bottom_edge [expr {$gate_p + 0.15}] [expr {$yp + 1.61}]
+    rect m1 [expr {$gate_p - 0.15}] [expr {$yp + $tip + 0.045}] [expr {$x - $half}] [expr {$yp + $tip + 0.205}]
+    rect m1 [expr {$gate_p - 0.15}] [expr {$yp + $tip + 0.085}] [expr {$gate_p + 0.15}] [expr {$yp + $tip + 0.385}]
+    stack $gate_p [expr {$yp + $tip + 0.235}] 1 5
+    rect m5 [expr {$gate_p - 0.15}] $::bottom_edge [expr {$gate_p + 0.15}] [expr {$yp + $tip + 0.235}]
 
     set gate_n [expr {$x + $half + 0.5}]
-    rect m1 [expr {$x + $half}] [expr {$yn - 1.58}] [expr {$gate_n + 0.15}] [expr {$yn - 1.42}]
-    rect m1 [expr {$gate_n - 0.15}] [expr {$yn - 1.76}] [expr {$gate_n + 0.15}] [expr {$yn - 1.46}]
-    stack $gate_n [expr {$yn - 1.61}] 1 5
-    rect m5 [expr {$gate_n - 0.15}] $::bottom_edge [expr {$gate_n + 0.15}] [expr {$yn - 1.61}]
+    rect m1 [expr {$x + $half}] [expr {$yn - $tip - 0.205}] [expr {$gate_n + 0.15}] [expr {$yn - $tip - 0.045}]
+    rect m1 [expr {$gate_n - 0.15}] [expr {$yn - $tip - 0.385}] [expr {$gate_n + 0.15}] [expr {$yn - $tip - 0.085}]
+    stack $gate_n [expr {$yn - $tip - 0.235}] 1 5
+    rect m5 [expr {$gate_n - 0.15}] $::bottom_edge [expr {$gate_n + 0.15}] [expr {$yn - $tip - 0.235}]
 
     set ::gate_x(gp$cell) $gate_p
     set ::gate_x(gn$cell) $gate_n
@@ -348,8 +352,8 @@ foreach cell [array names bus_left] {
 
 # tie ring, and a tie strip between the buses and the switch rows as far from outp as
 # the ring is from outn
-tie_strip $left_edge [expr {$switch_y + 2.5}] $right_edge [expr {$switch_y + 2.85}]
-tie_strip $left_edge $bottom_edge $right_edge [expr {$switch_n - 2.5}]
+tie_strip $left_edge [expr {$switch_y + $switch_width + 0.5}] $right_edge [expr {$switch_y + $switch_width + 0.85}]
+tie_strip $left_edge $bottom_edge $right_edge [expr {$switch_n - $switch_width - 0.5}]
 tie_strip $left_edge -1.1 $right_edge -0.1
 tie_strip $left_edge [expr {$top_edge - 1.0}] $right_edge $top_edge
 tie_strip $left_edge $bottom_edge -0.5 $top_edge

@@ -114,8 +114,10 @@ away from the outputs.
 | extracted devices, capacitors | 1158, 2369 |
 
 The figures are from `signoff extract signoff/core.toml core` on commit
-f9c1145, where layout/core.tcl last changed (unit source 3 um by 2.35 um,
-switches 2 um a unit). doc/core_layout.png is
+f9c1145, where the drawn core last changed (unit source 3 um by 2.35 um,
+switches 2 um a unit). A later commit only derives the switch row's offsets
+from the switch width in layout/core.tcl; its GDS has the same shapes on
+every layer (KLayout XOR). doc/core_layout.png is
 layout/plot.py's plot of the same GDS.
 
 ## Building and testing
