@@ -151,8 +151,8 @@ named in each case. Each case is fixed at its cause.
      - The unit source is 3 um by 2.35 um (7.05 um2, W/L 1.28, sigma
        1.4 %), its cascode 3 um wide, the switch 2 um a unit, the
        reference and its copies rescaled, vcn made by a replica of the
-       reference cascode gate, and R4 set so that the units sit 12 mV over
-       the reference unit's Vds.
+       reference cascode gate, and R4 5 % longer than R2 scaled, which lifts
+       the units' Vds by 10 mV.
      - ripple bench, every corner and sample: prints the source, cascode and
        on-switch margins over saturation at full scale and fails its run
        under 50 mV. Corner crossings: ripple at each crossing.

@@ -118,9 +118,10 @@ Cascode out of saturation when slow and hot
    The source is now 3 um by 2.35 um (7.05 um2, W/L 1.28, no less area
    than the first unit's 7 um2), which lowers its saturation voltage by
    about 20 mV, and the switch is 2 um a unit, which lifts the common node
-   by about 35 mV. R4 is 5 % longer than R2 scaled, so the units sit 12 mV
-   over the reference unit's Vds, because at ff, 1.08 V, 85 C the source
-   read 51 mV with R4 at 9.5 um. With the resize the margins of source,
+   by about 35 mV. R4 is 5 % longer than R2 scaled, which lifts the units'
+   Vds by 9.4 to 10.6 mV (operating points of the ripple deck on the
+   schematic core at tt, ss_cold and ff, 1.08 V, 85 C), because at ff,
+   1.08 V, 85 C the source read 51 mV with R4 at 9.5 um. With the resize the margins of source,
    cascode and switch read 95.7, 94.1 and 400 mV at ss_cold, 75.8, 379 and
    220 mV at ff_hot, 68.4, 66.1 and 301 mV at ss, 1.08 V, 85 C and 60.3,
    172 and 203 mV at ff, 1.08 V, 85 C (Corner crossings). The wider

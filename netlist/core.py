@@ -12,7 +12,7 @@ BINARY_WEIGHTS = (1, 2, 4, 8)
 DUMMIES = 69
 
 # 2 um a unit at minimum length lifts the common node to 0.53 V at
-# ss, 1.08 V, 85 C, full scale, which leaves the cascode 70 mV over saturation
+# ss, 1.08 V, 85 C, full scale, which leaves the cascode 66 mV over saturation
 SWITCH_FINGER_UM = 2.0
 SWITCH_LENGTH_UM = 0.13
 

@@ -47,10 +47,10 @@ T {4x: 250 uA charges the cascode
 line within 40 ns at ss_cold} 1840 -890 0 0 0.15 0.15 {}
 T {vcn replica of vcnr: 32 units
 at the unit's density under R4, R2
-scaled by 100/250 and 5 % longer, so
-the units sit 12 mV over the reference
-unit's Vds, which the source needs
-at ff, 1.08 V, 85 C} 1860 -420 0 0 0.15 0.15 {}
+scaled by 100/250 and 5 % longer,
+which lifts the units' Vds by 10 mV
+for the source's margin at
+ff, 1.08 V, 85 C} 1860 -420 0 0 0.15 0.15 {}
 T {62 kohm and C3 filter vcn near
 0.6 MHz, because iref ripple
 mirrored onto vcnd reached the

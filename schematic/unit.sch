@@ -6,11 +6,11 @@ S {}
 E {}
 T {cascode} 140 -40 0 0 0.4 0.4 {}
 T {as wide as the source and short, it keeps
-70 mV over its saturation voltage at
+66 mV over its saturation voltage at
 ss, 1.08 V, 85 C, full scale} 140 -10 0 0 0.2 0.2 {}
 T {source} 140 100 0 0 0.4 0.4 {}
 T {7.05 um2 at gm/Id 9.4 gives sigma(I)/I of 1.4 %,
-inside the 1.5 % budget; W/L 1.28 leaves 60 mV
+inside the 1.5 % budget; W/L 1.28 leaves 68 mV
 over its saturation voltage at ss, 1.08 V, 85 C} 140 130 0 0 0.2 0.2 {}
 N 20 -100 20 -30 {lab=out}
 N -120 0 -20 0 {lab=vcn}
