@@ -49,9 +49,11 @@ slowly to vlow, so both switches of a pair are never off together.
 
 ## Results
 
-Figures of `signoff run` in the CI run of 2026-12-25 on commit 15c74cc
-(`.ci/run` on a clean clone, 53.1 minutes on 8 cores, 208.2 CPU minutes in
+Figures of `signoff run` in the CI run of 2026-12-25 on commit 3a67092
+(`.ci/run` on a clean clone, 47.2 minutes on 8 cores, 184.2 CPU minutes in
 the benches; Measured CI time), copied from that run's spec/table.md. The
+CI run on commit 15c74cc, before the switch row's offsets were derived in
+layout/core.tcl and the size notes corrected, printed the same table. The
 core's own configuration (signoff/core.toml) ended SIGNOFF PASS: DRC clean,
 LVS matched, settling 1.1748 ns at worst (ss_cold) on the extraction, and
 the planted layout fault caught. The macro's ended SIGNOFF OPEN: every
