@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := bias unit driver clkbuf
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists logic stimulus layout hold test clean
+.PHONY: all netlists logic flow stimulus layout hold test clean
 all: netlists netlist/core.spice logic stimulus layout
 
 # leaf cells
@@ -44,6 +44,10 @@ build/ctrl_cosim.so: rtl/ctrl_cosim.sv rtl/ctrl.sv | build
 
 build/ctrl_cells.spice: rtl/ctrl.sv netlist/ctrl_cells.py | build
 	$(PYTHON) netlist/ctrl_cells.py $(STDCELL) $< > $@.tmp && mv $@.tmp $@
+
+# ctrl through the stock OpenROAD flow; signoff runs the same script as the bench flow
+flow:
+	bash flow/ctrl.sh
 
 # layout
 layout: build/layout/core.gds

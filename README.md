@@ -126,8 +126,9 @@ layout/plot.py's plot of the same GDS.
 
 The project needs ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout with
 its Python module, Verilator, Icarus Verilog, Yosys, Python 3 with numpy and
-pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's
-sign-off tool. `make` netlists the xschem leaf cells, types out the core's
+pytest, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2
+kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. `make`
+netlists the xschem leaf cells, types out the core's
 schematic, draws the core with Magic (layout/core.tcl), builds ctrl for
 ngspice and synthesises it onto the kit's standard cells. `make test` runs
 the pytest tests, the project's own check of two layout rules on the core
@@ -143,12 +144,17 @@ of each is the verdict, and only SIGNOFF PASS is signed off. Rows that are
 not met yet, and parts not built yet, are listed in signoff/pending with their
 reasons. CI runs `.ci/run`.
 
+ctrl goes through the stock OpenROAD flow as the bench flow (flow/ctrl.sh,
+also `make flow`), from synthesis to detailed routing, and is timed at the
+slow and fast corners with a 5 % derate.
+
 | Folder | Contents |
 |---|---|
 | schematic/ | xschem leaf cells: bias, unit, driver, clkbuf |
 | netlist/ | the core's schematic (typed out by core.py), the top level, ctrl for d_cosim, and the script that maps ctrl onto standard cells |
 | layout/ | the core's Magic script, its plot and the layout rule check |
 | rtl/ | ctrl in SystemVerilog |
+| flow/ | ctrl's configuration, constraints and script for the stock OpenROAD flow |
 | benches/ | ngspice decks and their shared fixture and stimulus |
 | measure/ | SNDR and SNR measurement |
 | tests/ | pytest tests, logic tests, planted faults and test inputs |
