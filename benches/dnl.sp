@@ -77,6 +77,25 @@ let steps = vdiff[1,255] - vdiff[0,254]
 let dnl = steps / lsb - 1
 let worst_lsb = vecmax(abs(dnl))
 print worst_lsb
+
+* per-code curves for the datasheet, INL against the line through codes 0
+* and 255. Each goes into a plot of its own whose scale is the code, because
+* wrdata runs past the end of a vector shorter than its plot's scale.
+let inl = (vdiff - vdiff[0]) / lsb - vector(256)
+set dcplot = $curplot
+set wr_singlescale
+set wr_vecnames
+setplot new
+let code = vector(255) + 1
+let dnl = {$dcplot}.dnl
+setscale code
+wrdata dnl_codes.txt dnl
+setplot new
+let code = vector(256)
+let inl = {$dcplot}.inl
+setscale code
+wrdata inl_codes.txt inl
+
 * analysis CPU time and elapsed wall time of this run, read for the CI time table
 rusage
 .endc

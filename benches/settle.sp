@@ -136,6 +136,25 @@ let lsb_mv = lsb * 1e3
 
 print lsb_mv rise_ns fall_ns time_ns
 print vlow_mv vlow_bump_mv vlow_recovery_ns
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata settle_waves.txt vdiff v(clk_l)
+
+* settled levels and capture edges, in a plot of their own because wrdata
+* runs past the end of a vector shorter than its plot's scale
+set tranplot = $curplot
+setplot new
+let index = 0
+let full = {$tranplot}.full
+let zero = {$tranplot}.zero
+let lsb = {$tranplot}.lsb
+let capture1 = {$tranplot}.capture1
+let capture2 = {$tranplot}.capture2
+setscale index
+wrdata settle_levels.txt full zero lsb capture1 capture2
+
 * analysis CPU time and elapsed wall time of this run, read for the CI time table
 rusage
 .endc

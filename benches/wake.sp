@@ -46,7 +46,7 @@ xsdrv18 vddd 0 svlow 0 0 vddd 0 sgp18 sgn18 driver
 * project's 1e-4 (Design failures, Whole-circuit runs at reltol 1e-3)
 .options reltol=1e-3 klu
 
-.save v(vdda) v(outp) v(outn) v(ready) v(soutp) v(soutn) v(xdac.vbn) v(svbn)
+.save v(vdda) v(outp) v(outn) v(ready) v(soutp) v(soutn) v(xdac.vbn) v(svbn) v(en)
 
 .control
 set num_threads=1
@@ -84,6 +84,12 @@ meas tran current_at_ready avg current_error from=$&ready_at to=$&period_end
 let vbn_error_mv = vbn_at_ready * 1e3
 let current_error_pct = current_at_ready * 100
 print vbn_error_mv current_error_pct
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wake_waves.txt v(en) v(outp) v(outn) v(soutp) v(soutn) v(ready) lsb
+
 * analysis CPU time and elapsed wall time of this run, read for the CI time table
 rusage
 .endc
