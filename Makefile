@@ -8,8 +8,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := bias unit driver clkbuf
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists logic flow stimulus layout hold test clean
-all: netlists netlist/core.spice logic stimulus layout
+.PHONY: all netlists logic model flow stimulus layout hold test clean
+all: netlists netlist/core.spice logic model stimulus layout
 
 # leaf cells
 netlists: $(NETLISTS)
@@ -48,6 +48,17 @@ build/ctrl_cells.spice: rtl/ctrl.sv netlist/ctrl_cells.py | build
 # ctrl through the stock OpenROAD flow; signoff runs the same script as the bench flow
 flow:
 	bash flow/ctrl.sh
+
+# real-number model and its harness; the model bench runs the binary with
+# each corner's parameter file
+MODEL_SOURCES := model/harness.sv model/iritxdac_model.sv rtl/ctrl.sv
+
+model: build/model/Vharness
+
+build/model/Vharness: $(MODEL_SOURCES) | build
+	rm -rf build/model
+	verilator --binary --timing -Wno-fatal -O2 --top-module harness --Mdir build/model -j 2 $(MODEL_SOURCES) > build/model.log 2>&1 \
+		|| { tail -n 30 build/model.log; false; }
 
 # layout
 layout: build/layout/core.gds

@@ -107,6 +107,40 @@ def measure(samples, cycles, length=4096):
     return Measurement(sndr_db, snr_db)
 
 
+def two_tone_imd3(samples, cycles, length=4096):
+    """Third-order intermodulation of a coherent two-tone record, in dBc: the
+    larger product at 2 f1 - f2 or 2 f2 - f1 against the larger tone, each the
+    power within +-3 bins of its centre, where the window keeps a coherent tone."""
+    length = whole_number(length, "length")
+    low, high = sorted(whole_number(cycle, "cycles") for cycle in cycles)
+    products = (2 * low - high, 2 * high - low)
+    if low == high or products[0] <= DC_BINS + 3 or products[1] + 3 >= length // 2:
+        raise ValueError(f"tones at {low} and {high} cycles leave a product outside the band of {length} samples")
+    if high - low <= 6:
+        raise ValueError(f"tones at {low} and {high} cycles are too close to separate")
+
+    record = np.asarray(samples, dtype=float)
+    if record.ndim != 1 or record.size != length:
+        raise ValueError(f"record holds {record.size} samples, expected {length}")
+    if not np.isfinite(record).all():
+        raise ValueError("record holds samples that are NaN or infinite")
+    if np.ptp(record) == 0:
+        raise ValueError("record is constant, with no tones")
+    record = record - record.mean()
+    power = np.abs(np.fft.fft(record * window(length))) ** 2
+
+    def around(centre):
+        return power[bins_around(centre, 3, length)].sum()
+
+    tone = max(around(low), around(high))
+    product = max(around(products[0]), around(products[1]))
+    if tone <= 0:
+        raise ValueError(f"record holds nothing at {low} or {high} cycles")
+    if product <= 0:
+        return -math.inf
+    return 10 * math.log10(product / tone)
+
+
 def read_record(path):
     samples, columns = [], None
     with open(path) as file:
