@@ -23,7 +23,8 @@ for tool in iverilog vvp verilator; do
 done
 
 sources=(tests/logic/tb_reset.sv rtl/ctrl.sv)
-for file in "${sources[@]}"; do
+bench_sources=(tests/logic/tb_ctrl.sv model/iritxdac_model.sv rtl/ctrl.sv)
+for file in "${sources[@]}" "${bench_sources[@]}"; do
     [ -f "$file" ] || fail "missing $file"
 done
 
@@ -64,8 +65,86 @@ for seed in 1 2 3; do
     total=$((total + bad))
 done
 
+# self-checking bench around the model, ideal elements
+unit=7.84e-6
+load=50
+# below the bench's own count, to catch a run that skipped its checks
+min_checks=5000
+
+parameters() {
+    local side k weight
+    awk -v u=$unit -v r=$load 'BEGIN {
+        printf "r_load_p 0 %.12e\nr_load_n 0 %.12e\n", r, r
+        printf "drop_ref 0 %.12e\n", r * u * 255 / 2
+    }'
+    echo "vdda_nominal 0 1.2"
+    echo "iref_nominal 0 100e-6"
+    for side in p n; do
+        for k in $(seq 0 18); do
+            weight=$((k < 15 ? 16 : 1 << (k - 15)))
+            awk -v u=$unit -v w=$weight -v name="current_$side" -v k=$k \
+                'BEGIN { printf "%s %d %.12e\n", name, k, u * w }'
+        done
+    done
+    for name in leak_p leak_n conductance_p_empty conductance_p_unit conductance_n_empty \
+        conductance_n_unit ripple_p_fixed ripple_p_unit ripple_n_fixed ripple_n_unit noise_rms; do
+        echo "$name 0 0"
+    done
+    echo "wake_step 0 1"
+    for k in 0 1 2 3; do
+        echo "wake $k 1"
+    done
+    for k in $(seq 0 18); do
+        echo "delay $k 0.1"
+        echo "tau $k 0.005"
+        echo "glitch $k 0"
+    done
+}
+
+parameters > "$work/model_parameters.txt" || fail "cannot write the model's parameters"
+
+# failures of one run; its RESULT line must be there exactly once
+failures() {
+    local log=$1 lines line checks
+    lines=$(grep -c '^RESULT' "$log")
+    [ "$lines" = 1 ] || fail "$lines RESULT lines in $log"
+    line=$(grep -E '^RESULT failures=[0-9]+ checks=[0-9]+$' "$log")
+    [ -n "$line" ] || fail "garbled RESULT line in $log"
+    checks=$(echo "$line" | sed -E 's/.*checks=([0-9]+).*/\1/')
+    [ "$checks" -ge "$min_checks" ] || fail "only $checks checks in $log, at least $min_checks expected"
+    echo "$line" | sed -E 's/.*failures=([0-9]+).*/\1/'
+}
+
+bench_failures=0
+plusargs=(+unit=$unit +load=$load)
+
+# icarus
+iverilog -g2012 -o "$work/bench_iverilog" "${bench_sources[@]}" > "$work/bench_iverilog_compile.log" 2>&1 \
+    || { cat "$work/bench_iverilog_compile.log" >&2; fail "iverilog compile of the bench"; }
+(cd "$work" && vvp -n bench_iverilog "${plusargs[@]}") > "$work/bench_iverilog.log" 2>&1 \
+    || { cat "$work/bench_iverilog.log" >&2; fail "vvp run of the bench"; }
+bad=$(failures "$work/bench_iverilog.log") || exit 1
+grep '^FAIL' "$work/bench_iverilog.log" >&2
+echo "icarus: $bad failures in the bench" >&2
+bench_failures=$((bench_failures + bad))
+
+# verilator
+verilator --binary --timing -Wno-fatal --x-initial unique --top-module tb_ctrl \
+    --Mdir "$work/verilator_bench" -j 2 "${bench_sources[@]}" > "$work/bench_verilator_compile.log" 2>&1 \
+    || { tail -n 30 "$work/bench_verilator_compile.log" >&2; fail "verilator compile of the bench"; }
+for seed in 1 2 3; do
+    log="$work/bench_verilator_seed$seed.log"
+    (cd "$work" && verilator_bench/Vtb_ctrl +verilator+rand+reset+2 +verilator+seed+$seed "${plusargs[@]}") > "$log" 2>&1 \
+        || { cat "$log" >&2; fail "verilator run of the bench, seed $seed"; }
+    bad=$(failures "$log") || exit 1
+    grep '^FAIL' "$log" >&2
+    echo "verilator seed $seed: $bad failures in the bench" >&2
+    bench_failures=$((bench_failures + bad))
+done
+
 # CPU time of this bench for the CI time table: the shell, then its children
 echo "logic.sh: CPU times, user and system, of the shell and then of its children:" >&2
 times >&2
 
 echo "unknown_outputs = $total"
+echo "failures = $bench_failures"
