@@ -97,7 +97,8 @@ parameters() {
     for k in $(seq 0 18); do
         echo "delay $k 0.1"
         echo "tau $k 0.005"
-        echo "glitch $k 0"
+        echo "glitch_rise $k 0"
+        echo "glitch_fall $k 0"
     done
 }
 

@@ -291,7 +291,7 @@ def spectrum_plot(options):
     axes.set_ylim(10 * math.floor((floor - 10) / 10), 10)
     axes.set_xlabel(f"frequency bin ({RECORD_LENGTH}-sample record)")
     axes.set_ylabel("level (dBFS)")
-    axes.text(0.99, 0.97, f"0 dBFS: {options.full_scale * 1e3:.3g} mA peak sine\n4-term Blackman-Harris window",
+    axes.text(0.99, 0.97, f"0 dBFS: {options.full_scale * 1e3:.3g} mV peak sine\n4-term Blackman-Harris window",
               transform=axes.transAxes, fontsize=8, ha="right", va="top")
     axes.grid(True, color="#e4e4e4", linewidth=0.5)
 
@@ -316,9 +316,9 @@ def main(arguments=None):
     commands.choices["dnl"].add_argument("--sample", type=int, help="mismatch sample (default: the largest worst_lsb)")
 
     sub = command("spectrum", spectrum_plot, "from a 4096-sample tone record")
-    sub.add_argument("record", help="one sample a line, the differential output current in A")
+    sub.add_argument("record", help="one sample a line, the differential output v(outn) - v(outp) in V")
     sub.add_argument("--cycles", type=int, required=True, help="tone cycles in the record")
-    sub.add_argument("--full-scale", type=float, default=2e-3, help="peak current of a full-scale sine in A (default 2e-3)")
+    sub.add_argument("--full-scale", type=float, default=0.1, help="peak of a full-scale sine in V (default 0.1, 2 mA into 50 ohm)")
 
     options = parser.parse_args(arguments)
     try:

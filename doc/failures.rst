@@ -441,3 +441,36 @@ Slow cell-level run
    tran 10p capped the time step at 10 ps and the standard-cell netlist took
    12.7 minutes; a 50 ps step with a 500 ps maximum gives the same edge
    times to 1 ps in 3.75 minutes.
+
+Model
+-----
+
+Wake-up transient started enabled
+   en and fast were given dc values for the static sweeps and a pwl for the
+   wake-up transient, and ngspice took the dc values for the transient's
+   operating point too, so the bias started awake. The pwl sources now carry
+   no dc value, and a series dc source on each, zeroed with alter before the
+   transient, holds them at their sweep levels.
+
+Figures lost between analyses
+   Vectors made with let belong to the plot that is current, so the
+   conductance and ripple figures, printed after later analyses, were not
+   found. Each group is printed right after its analysis.
+
+Model too slow in Icarus
+   The first model updated its outputs every 10 ps in Icarus and took
+   671 s for the harness's 47 us at tt. The harness is now built once by
+   Verilator (make model) and takes 6 s, with the same SNDR to 0.02 dB.
+
+Event-driven averaging differed between simulators
+   The harness first integrated the outputs on every change, and the
+   model waited on events between transitions. Verilator read a static
+   transfer 127 LSB off where Icarus read it right. The model now updates
+   on a fixed 10 ps grid set half a step off the clock edges, and the
+   harness samples between its updates, so no two processes meet in one
+   time step.
+
+Glitch a billion times too small
+   The step deck's glitch areas are in A ns, the model's time unit, and
+   were scaled by 1e-9 once more on the way to the parameter file. The
+   scaling was removed before any figure was recorded.

@@ -169,7 +169,8 @@ def step_parameters(folder):
     period = decks.PERIOD_NS
     delay = np.zeros(decks.ELEMENTS)
     tau = np.zeros(decks.ELEMENTS)
-    glitch = np.zeros(decks.ELEMENTS)
+    glitch_rise = np.zeros(decks.ELEMENTS)
+    glitch_fall = np.zeros(decks.ELEMENTS)
     fits = []
     for index in range(1, len(decks.STEP_CODES)):
         before, after = decks.STEP_CODES[index - 1], decks.STEP_CODES[index]
@@ -188,18 +189,19 @@ def step_parameters(folder):
         area = np.sum(0.5 * ((y - ideal)[1:] + (y - ideal)[:-1]) * np.diff(x)) * height
         fits.append((before, after, step_delay, step_tau, area))
 
-        # falling steps only confirm the rising ones; a step of several
-        # elements shares its glitch by weight
-        if after < before:
-            continue
+        # a step of several elements shares its glitch (A ns) by weight; the
+        # falling step gives every element its falling glitch and nothing else
         weight = sum(decks.WEIGHTS[k] for k in moved)
         for k in moved:
-            delay[k] = step_delay
-            tau[k] = step_tau
-            glitch[k] = area * decks.WEIGHTS[k] / weight * 1e-9
+            if after < before:
+                glitch_fall[k] = area * decks.WEIGHTS[k] / weight
+            else:
+                delay[k] = step_delay
+                tau[k] = step_tau
+                glitch_rise[k] = area * decks.WEIGHTS[k] / weight
     if not (tau > 0).all():
         raise BenchError("a time constant was not measured")
-    return {"delay": delay, "tau": tau, "glitch": glitch}, fits
+    return {"delay": delay, "tau": tau, "glitch_rise": glitch_rise, "glitch_fall": glitch_fall}, fits
 
 
 def write_parameters(path, parameters):
@@ -212,13 +214,14 @@ def write_parameters(path, parameters):
 
 # the model
 
-def run_model(folder):
-    """The model's harness, built by make model, run in the folder that holds
-    model_parameters.txt."""
+def run_model(folder, vdda, vddd):
+    """The model's harness, built by make model, run at the corner's supplies
+    in the folder that holds model_parameters.txt."""
     harness = ROOT / "build/model/Vharness"
     if not harness.exists():
         raise BenchError(f"{harness} is not built (make model)")
-    result = subprocess.run([str(harness)], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run([str(harness), f"+vdda={vdda}", f"+vddd={vddd}"], cwd=folder,
+                            capture_output=True, text=True)
     (folder / "harness.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "harness: done" not in result.stdout:
         raise BenchError(f"the model's harness did not finish: {result.stdout[-400:]}{result.stderr[-400:]}")
@@ -250,6 +253,13 @@ def main():
     run_ngspice(decks.step_deck(header, netlist, ROOT), "step", folder)
 
     parameters, transistors = static_parameters(folder, static_text, vdd)
+
+    # the line through codes 0 and 255 hides a scaled array, so the full
+    # scale is held to 2 mA within 5 %, as in the function bench
+    full_scale_ma = parameters["current_p"].sum() * 1e3
+    print(f"model: full scale {full_scale_ma:.4f} mA")
+    if not 1.9 <= full_scale_ma <= 2.1:
+        raise BenchError(f"full scale {full_scale_ma:.4f} mA, outside 1.9 to 2.1 mA")
     wake, wake_ns = wake_parameters(folder)
     steps, fits = step_parameters(folder)
     parameters.update(wake)
@@ -263,7 +273,7 @@ def main():
     print(f"model: output noise {parameters['noise_rms'] * 1e9:.1f} nA rms to 100 MHz, "
           "an estimate from .noise at mid-scale")
 
-    run_model(folder)
+    run_model(folder, vdd, float(os.environ["SIGNOFF_VDDD"]))
 
     # static agreement in the transistors' own LSB
     lsb = (transistors[-1] - transistors[0]) / UNITS
@@ -276,6 +286,15 @@ def main():
     print(f"snr_db = {tone.snr_db:.3f}")
     print(f"static_error_lsb = {error.max():.4f}")
     print(f"imd3_dbc = {imd3:.2f}")
+    print_times()
+
+
+def print_times():
+    """CPU time of the bench, in the form of bash's 'times', for the CI time table."""
+    times = os.times()
+    print("model bench: CPU times, user and system, of the script and then of its children:", file=sys.stderr)
+    for user, system in ((times.user, times.system), (times.children_user, times.children_system)):
+        print(f"{int(user // 60)}m{user % 60:.3f}s {int(system // 60)}m{system % 60:.3f}s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -89,6 +89,10 @@ module harness;
         int file;
         realtime en_at, ready_at;
 
+        // supplies of the corner
+        if (!$value$plusargs("vdda=%f", vdda) || !$value$plusargs("vddd=%f", vddd))
+            $fatal(1, "harness: +vdda= and +vddd= must be given");
+
         // wake-up
         repeat (4) @(posedge clk);
         #1.0 en = 1'b1;

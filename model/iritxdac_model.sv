@@ -33,7 +33,8 @@ module iritxdac_model #(
     real ripple_p_fixed, ripple_p_unit, ripple_n_fixed, ripple_n_unit;
     real delay [ELEMENTS];
     real tau [ELEMENTS];
-    real glitch [ELEMENTS];
+    real glitch_rise [ELEMENTS];
+    real glitch_fall [ELEMENTS];
     real noise_rms;
     real wake_step;
     real wake [WAKE_POINTS];
@@ -75,7 +76,8 @@ module iritxdac_model #(
                 "ripple_n_unit": ripple_n_unit = value;
                 "delay": delay[index] = value;
                 "tau": tau[index] = value;
-                "glitch": glitch[index] = value;
+                "glitch_rise": glitch_rise[index] = value;
+                "glitch_fall": glitch_fall[index] = value;
                 "noise_rms": noise_rms = value;
                 "wake_step": wake_step = value;
                 "wake": begin
@@ -156,10 +158,11 @@ module iritxdac_model #(
         return 1.0 - $exp(-(x - delay[k]) / tau[k]);
     endfunction
 
-    // glitch current, spread evenly over one time constant after the delay
+    // glitch in sink_p - sink_n, its area (A ns) spread evenly over one
+    // time constant after the delay
     function automatic real glitch_current(input int k, input realtime x);
         if (x < delay[k] || x >= delay[k] + tau[k]) return 0.0;
-        return glitch[k] / tau[k];
+        return (state[k] ? glitch_rise[k] : glitch_fall[k]) / tau[k];
     endfunction
 
     // a transition is within 1e-6 of its end 14 time constants after its delay
@@ -189,8 +192,8 @@ module iritxdac_model #(
                 sink_n += current_n[k] * share;
             end
             if (moving(k, now)) begin
-                sink_p += (state[k] ? 0.5 : -0.5) * glitch_current(k, now - switched[k]);
-                sink_n -= (state[k] ? 0.5 : -0.5) * glitch_current(k, now - switched[k]);
+                sink_p += 0.5 * glitch_current(k, now - switched[k]);
+                sink_n -= 0.5 * glitch_current(k, now - switched[k]);
             end
         end
         sink_p = scale * (iref / iref_nominal) * sink_p + leak_p;

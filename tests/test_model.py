@@ -29,13 +29,13 @@ def ideal_parameters():
         "ripple_p_fixed": 0.0, "ripple_p_unit": 0.0, "ripple_n_fixed": 0.0, "ripple_n_unit": 0.0,
         "noise_rms": 0.0, "wake_step": 1.0, "wake": np.ones(4),
         "delay": np.zeros(decks.ELEMENTS), "tau": np.full(decks.ELEMENTS, 0.001),
-        "glitch": np.zeros(decks.ELEMENTS),
+        "glitch_rise": np.zeros(decks.ELEMENTS), "glitch_fall": np.zeros(decks.ELEMENTS),
     }
 
 
 def run(folder, parameters):
     bench.write_parameters(folder / "model_parameters.txt", parameters)
-    bench.run_model(folder)
+    bench.run_model(folder, 1.2, 1.2)
     return bench.model_static(folder), bench.record(folder, "model_tone.txt")
 
 
@@ -79,7 +79,7 @@ def test_one_element_high_by_one_lsb(ideal, tmp_path, element):
 
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(bench.BenchError):
-        bench.run_model(tmp_path)
+        bench.run_model(tmp_path, 1.2, 1.2)
 
 
 def test_unknown_parameter_fails(tmp_path):
@@ -87,7 +87,7 @@ def test_unknown_parameter_fails(tmp_path):
     parameters["gain_error"] = 1.0
     bench.write_parameters(tmp_path / "model_parameters.txt", parameters)
     with pytest.raises(bench.BenchError):
-        bench.run_model(tmp_path)
+        bench.run_model(tmp_path, 1.2, 1.2)
 
 
 def test_two_tone_imd3_of_a_known_cubic():

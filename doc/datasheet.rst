@@ -1,0 +1,204 @@
+iritxdac datasheet
+==================
+
+iritxdac is an 8-bit, 200 MS/s differential current-steering DAC macro in
+IHP SG13G2 for the transmit baseband of an OFDM radio. It sinks 2 mA full
+scale from two 50 ohm loads tied to the 1.2 V analog supply, so the
+differential output swings about +-100 mV into the mixer. The four most
+significant bits steer 15 unary cells of 16 units and the four least
+significant bits steer binary cells of 8, 4, 2 and 1 units, 255 cascoded
+NMOS units of 7.84 uA in all. Each cell's NMOS switch pair is driven by a
+latch and a high-crossing-point, reduced-swing driver, so the two switches
+of a pair are never off together and the cell's common node does not
+collapse when the code changes.
+
+A code is registered on the rising edge of clk and reaches the output
+after the following falling edge, when the 19 latches capture the decoded
+word. While en is low the macro draws only leakage and ctrl is held in
+reset. After en rises, the bias charges quickly and then settles behind its
+filter, and ready rises 32 clock cycles after en. Until ready rises the
+array is held at mid-scale (code 128), whatever the code input.
+
+Block diagram
+-------------
+
+::
+
+    code[7:0] clk en           iref              vdda   vdda
+        |      |   |             |                 |      |
+    +---v------v---v---+   +-----v------+       50R rppd 50R rppd
+    | ctrl (logic)     |   | bias       |          |      |
+    | input register   |   | vbn, vcn   |     outp o      o outn (0.5 pF each)
+    | 4-to-15 decode   |   | ivlow      |          |      |
+    | wake sequencer   |-->| fast       |   +------+------+------+
+    |                  |   +--+------+--+   |                      |
+    +--+----------+----+      |      |      | core: 19 switch pairs|
+       | 19 bits  | ready     |      +----->| 255 cascoded units   |
+    +--v----------------+     |             | and dummies          |
+    | clkbuf: clock      |    |             +------^---------------+
+    | gating, vlow clamp |<---+                    | 38 switch gates
+    +--+-----------------+                         |
+       | clk_l, vlow     +--------------------------+
+    +--v---------------------------------+
+    | driver x19: latch + reduced-swing  |
+    +------------------------------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - code[7:0]
+     - input
+     - vddd
+     - straight binary, registered on the rising edge of clk
+   * - clk
+     - input
+     - vddd
+     - 200 MHz sample clock
+   * - en
+     - input
+     - vddd
+     - enable, asynchronous; low powers the macro down and resets ctrl
+   * - iref
+     - input
+     - vdda
+     - 100 uA sunk from the reference source
+   * - outp, outn
+     - output
+     - vdda
+     - outp sinks code x Iu and outn sinks (255 - code) x Iu
+   * - ready
+     - output
+     - vddd
+     - high once the output follows the code
+   * - vdda, vddd
+     - supply
+     -
+     - 1.2 V
+   * - vss
+     - ground
+     -
+     - one ground for both domains
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - vdda, vddd
+     - 1.08 to 1.32 V, moved together
+   * - temperature
+     - -40 to 85 C
+   * - clk
+     - 200 MHz
+   * - iref
+     - 100 uA from a PMOS mirror of at least 1 Mohm and at most 0.2 pF
+   * - loads
+     - 50 ohm rppd from each output to vdda, 0.5 pF from each output to vss
+   * - en
+     - low while the supplies ramp and for two clock cycles after
+
+The corners simulated are tt (1.2 V, 27 C), ss_cold (slow devices,
+1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot (fast
+devices, 1.32 V, 85 C, best-case resistors and capacitors). The
+differential output is v(outn) - v(outp), and 1 LSB is its step for one
+code, about 0.784 mV at tt. Every bench takes its LSB and its ideal line
+from its own outputs at codes 0 and 255, because the kit's rppd moves by
+10 % over the corners and the macro has no gain trim.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - latency, code to output
+     - one rising edge into ctrl, then the falling edge that follows, plus
+       0.5 to 0.6 ns to the middle of the output step
+   * - ready after en
+     - 32 rising edges of clk after en, 160 to 165 ns at 200 MHz
+   * - output during wake-up
+     - code 128 until ready rises
+   * - output after en falls
+     - code 128 at once, then no current once the bias has discharged
+
+Figures
+-------
+
+.. include:: figures.rst
+
+The transistor rows simulate the extracted core (capacitance only) with
+the bias, clock buffer and drivers as schematics, and ctrl through d_cosim
+(as standard-cell transistors in the power row). The dnl row sets the
+switch gates at the drivers' DC levels instead of simulating the drivers,
+which stays listed in signoff/pending. The model rows run the real-number
+model with parameters from block simulations of the same circuit at the
+same corner and mismatch sample.
+
+The whole-circuit tone (function_typical) is 128 samples long, because a
+transistor-level record of 4096 samples is too long for CI. At that length
+the plus and minus 5 bins that the measurement counts as signal take 11 of
+the 64 bins, so measure/spectrum.py reads 51.35 dB at tt where an
+unwindowed coherent reading of the same samples gives 49.71 dB, which is
+the ideal quantiser's figure for those 128 codes. The short-record figure
+is only comparable with that 49.71 dB reference. The model's 4096-sample
+tone carries the SNDR row.
+
+The model's output noise is an estimate: ngspice has no periodic noise
+analysis and its devices are silent in a transient, so the model adds white
+noise at the level that .noise gives at mid-scale, integrated to 100 MHz.
+
+Curves
+------
+
+.. figure:: dnl_inl.png
+
+   DNL and INL over the 256 codes.
+
+.. figure:: settle_step.png
+
+   Full-scale step, code 0 to 255 and back, on the extracted core.
+
+.. figure:: wake.png
+
+   Wake-up from en, with ready.
+
+.. figure:: spectrum.png
+
+   Output spectrum of the model's 4096-sample tone.
+
+.. figure:: core_layout.png
+
+   The drawn core: 16 x 16 units in a ring of dummies, switch pairs along
+   the bottom edge.
+
+Model
+-----
+
+model/iritxdac_model.sv is the macro as one real-number SystemVerilog
+module with the macro's pins. code, clk and en are logic; iref (A), vdda,
+vddd and vss (V) are reals; outp and outn are the pin voltages across the
+50 ohm loads; ready is logic. It contains ctrl itself, the 19 latches on the
+falling edge, and for each side the sum
+
+   I = s(t) x (iref / 100 uA) x sum of the element currents steered to
+   that side, each moving with its delay and time constant after its clock
+   edge, plus its glitch area, plus the ripple gain times the change of
+   vdda, plus the noise,
+
+resolved against the load through the side's output conductance, which
+grows with the units on that side. s(t) is the bias's wake-up envelope
+after en. Its parameters are read at time zero from model_parameters.txt,
+which the model bench writes at each corner and mismatch sample, and it runs
+in Verilator (make model builds the bench's harness) or in Icarus.

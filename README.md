@@ -126,7 +126,7 @@ layout/plot.py's plot of the same GDS.
 
 The project needs ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout with
 its Python module, Verilator, Icarus Verilog, Yosys, Python 3 with numpy and
-pytest, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2
+pytest, matplotlib for the datasheet's curves (doc/curves.py, not run in CI), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2
 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. `make`
 netlists the xschem leaf cells, types out the core's
 schematic, draws the core with Magic (layout/core.tcl), builds ctrl for
@@ -148,14 +148,29 @@ ctrl goes through the stock OpenROAD flow as the bench flow (flow/ctrl.sh,
 also `make flow`), from synthesis to detailed routing, and is timed at the
 slow and fast corners with a 5 % derate.
 
+The real-number model (model/iritxdac_model.sv) is the macro in one
+SystemVerilog module, with ctrl inside. The bench model (model/bench.py)
+simulates the bias, clock buffer, drivers and extracted core at each corner
+and mismatch sample: a static deck (the 256-code sweep, output conductance,
+vdda ripple gain, .noise and the bias's wake-up) and a step deck through
+the drivers (delay, time constant and glitch of each element). It writes the
+model's parameters, runs the model in its Verilator harness (`make model`),
+and prints the model's SNDR on a 4096-sample tone of 199 cycles, its
+two-tone IMD3, and its largest static difference from the same run's
+transistor sweep. The element currents come from 20 of the 256 codes, so
+the other codes test the model. The model's noise is an estimate from
+.noise at mid-scale, because ngspice has no periodic noise analysis.
+doc/datasheet.rst describes the macro for its users.
+
 | Folder | Contents |
 |---|---|
 | schematic/ | xschem leaf cells: bias, unit, driver, clkbuf |
 | netlist/ | the core's schematic (typed out by core.py), the top level, ctrl for d_cosim, and the script that maps ctrl onto standard cells |
 | layout/ | the core's Magic script, its plot and the layout rule check |
 | rtl/ | ctrl in SystemVerilog |
+| model/ | the real-number model, its harness, and the model bench with its decks |
 | flow/ | ctrl's configuration, constraints and script for the stock OpenROAD flow |
 | benches/ | ngspice decks and their shared fixture and stimulus |
-| measure/ | SNDR and SNR measurement |
+| measure/ | SNDR, SNR and two-tone IMD3 measurement |
 | tests/ | pytest tests, logic tests, planted faults and test inputs |
-| doc/ | design review, design failures, corner crossings, CI times, the core's plot |
+| doc/ | datasheet with its table and curves and the scripts that make them, design review, design failures, corner crossings, CI times |
