@@ -119,9 +119,8 @@ module iritxdac_model #(
         seed = SEED;
     end
 
-    // Every output change is continuous at the clock edge, because no
-    // element moves before its delay, so the order of this block and the
-    // output grid within one time step does not matter.
+    // The output grid runs half a step off the clock edges, so this block
+    // and the grid never share a time step.
     always @(negedge clk or negedge en) begin
         if (!en) begin
             state = MID;
@@ -199,7 +198,7 @@ module iritxdac_model #(
         sink_p = scale * (iref / iref_nominal) * sink_p + leak_p;
         sink_n = scale * (iref / iref_nominal) * sink_n + leak_n;
 
-        // vdda ripple through the bias and the array
+        // vdda ripple through the bias and the array, gain taken at 10 MHz
         ripple = vdda - vdda_nominal;
         sink_p += (ripple_p_fixed + ripple_p_unit * units_p) * ripple;
         sink_n += (ripple_n_fixed + ripple_n_unit * (UNITS - units_p)) * ripple;
