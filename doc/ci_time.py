@@ -41,6 +41,13 @@ def read_run(log):
     if log.name == "command.log":
         pairs = TIMES.findall(text)
         if len(pairs) < 2:
+            # a model bench run that failed its own check before the end
+            # prints no times; its ngspice decks' rusage is summed instead
+            decks = [ANALYSIS.findall(deck.read_text(errors="replace")) for deck in sorted(log.parent.glob("*.log"))
+                     if deck.name != "command.log"]
+            decks = [float(found[-1]) for found in decks if found]
+            if decks and "model bench:" in text:
+                return sum(decks), None
             fail(f"no 'times' lines in {log}")
         cpu = sum(seconds(a, b) + seconds(c, d) for a, b, c, d in pairs[-2:])
         return cpu, None
@@ -95,8 +102,10 @@ def main():
     print(f"Run: {run_name}.")
     print()
     print("CPU is the user time that ngspice reports for its analyses in each run")
-    print("(its 'rusage' command), summed over the bench's runs; the logic bench's")
-    print("CPU is the user and system time of its shell and children. Wall is the")
+    print("(its 'rusage' command), summed over the bench's runs; the CPU of the")
+    print("command benches (logic, flow, model) is the user and system time of the")
+    print("command and its children, except in a model run that failed its own check,")
+    print("where it is the analysis time of the ngspice decks that ran. Wall is the")
     print("elapsed time that ngspice reports, summed over the runs and as the longest")
     print("single run.")
     print()

@@ -16,8 +16,8 @@ A code is registered on the rising edge of clk and reaches the output
 after the following falling edge, when the 19 latches capture the decoded
 word. While en is low the macro draws only leakage and ctrl is held in
 reset. After en rises, the bias charges quickly and then settles behind its
-filter, and ready rises 32 clock cycles after en. Until ready rises the
-array is held at mid-scale (code 128), whatever the code input.
+filter, and ready rises on the 33rd rising clock edge after en. Until ready
+rises the array is held at mid-scale (code 128), whatever the code input.
 
 Block diagram
 -------------
@@ -127,7 +127,8 @@ Timing
      - one rising edge into ctrl, then the falling edge that follows, plus
        0.5 to 0.6 ns to the middle of the output step
    * - ready after en
-     - 32 rising edges of clk after en, 160 to 165 ns at 200 MHz
+     - the 33rd rising edge of clk after en (two to synchronise en, 30
+       counted, one to register ready), 160 to 165 ns at 200 MHz
    * - output during wake-up
      - code 128 until ready rises
    * - output after en falls

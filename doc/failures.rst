@@ -474,3 +474,22 @@ Glitch a billion times too small
    The step deck's glitch areas are in A ns, the model's time unit, and
    were scaled by 1e-9 once more on the way to the parameter file. The
    scaling was removed before any figure was recorded.
+
+Full-scale check too tight with mismatch
+   The model bench first held the full scale to 1.9 to 2.1 mA, the function
+   bench's range at the nominal corners. In the CI run on commit 62dec3f the
+   ss_cold mismatch samples read 1.872 to 1.916 mA against 1.927 mA without
+   mismatch, and two of them failed. The bias mirror's mismatch moves the
+   full scale by up to 3 % in those samples and the corners by 4 %, so the
+   model bench holds it to 2 mA within 10 %. That run was stopped there.
+
+Operating points of the static deck
+   Each analysis of the static deck solves its operating point from zero
+   through dynamic gmin stepping, about 3 s each, and one of them took 200 s
+   in the ff_hot sample 1 run of the CI run on commit 62dec3f. Ordering the
+   analyses from code 0 up, so that each would start near the last one's
+   solution, changed nothing, because ngspice does not start from the last
+   solution. The code-0 conductance sweep now runs first, so that the
+   full-scale check ends a faulty run after one operating point (15 s in
+   all for the planted bias fault), and the step deck runs at reltol 1e-3,
+   as the whole-circuit decks do.
