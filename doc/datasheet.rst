@@ -150,11 +150,12 @@ same corner and mismatch sample.
 The whole-circuit tone (function_typical) is 128 samples long, because a
 transistor-level record of 4096 samples is too long for CI. At that length
 the plus and minus 5 bins that the measurement counts as signal take 11 of
-the 64 bins, so measure/spectrum.py reads 51.35 dB at tt where an
-unwindowed coherent reading of the same samples gives 49.71 dB, which is
-the ideal quantiser's figure for those 128 codes. The short-record figure
-is only comparable with that 49.71 dB reference. The model's 4096-sample
-tone carries the SNDR row.
+the 64 bins. measure/spectrum.py reads 51.35 dB on the ideal quantiser's
+128 codes, where an unwindowed coherent reading of the same codes gives
+49.71 dB (both in tests/test_spectrum.py), and it read TONE_DB dB on the
+circuit's samples at tt in the run above. The short-record figure is to be
+compared with those 51.35 dB, not with a 4096-sample record's. The model's
+4096-sample tone carries the SNDR row.
 
 The model's output noise is an estimate: ngspice has no periodic noise
 analysis and its devices are silent in a transient, so the model adds white

@@ -490,6 +490,35 @@ Operating points of the static deck
    analyses from code 0 up, so that each would start near the last one's
    solution, changed nothing, because ngspice does not start from the last
    solution. The code-0 conductance sweep now runs first, so that the
-   full-scale check ends a faulty run after one operating point (15 s in
-   all for the planted bias fault), and the step deck runs at reltol 1e-3,
-   as the whole-circuit decks do.
+   full-scale check ends a run with a broken bias after one operating
+   point (15 s in all with R2 a tenth of its length), and the step deck
+   runs at reltol 1e-3, as the whole-circuit decks do.
+
+Planted fault for the model
+   No slip in a circuit was found that a model row catches. Each was run
+   by hand through the model bench (and where named, another bench) at
+   one corner without mismatch:
+
+   - R2 typed 0.95 um instead of 9.5 um: the reference unit M7 leaves
+     saturation (Vds 110 mV against 215 mV) and the full scale reads
+     2.78, 2.64 and 2.88 mA at tt, ss_cold and ff_hot. The model bench
+     ends the run on its full-scale check, and signoff counts a run that
+     ends so as an error, not as a row going from pass to fail (CI run on
+     commit b9dc5c7). The ripple rows read 44.5 and 43.0 dB at tt and
+     ss_cold, and the ff_hot runs end on their own saturation check.
+   - R4 typed 100 um and 20 um instead of 10 um: vcn rises, the array's
+     output conductance grows twelvefold at 100 um, and the static
+     agreement reads 0.0016 and 0.0002 LSB, SNDR 50.91 and 50.93 dB.
+   - Pull-up and pull-down widths swapped in both output stages of the
+     driver: full-step glitch 217 fC instead of 30 fC, SNDR 50.75 dB.
+   - gp pull-up M33 at 0.4 um instead of 4 um: SNDR 48.04 dB at tt,
+     settling 1.96 ns at ss_cold. At 1 um with the pull-down M34 at 4 um:
+     SNDR 50.02 dB.
+   - M33 at the minimum width, 0.15 um: SNDR 45.73 dB at tt and 45.12 dB
+     at ss_cold, settling 2.17 ns at ss_cold.
+
+   A slip in the bias, clock buffer or drivers scales or delays every
+   element alike, which neither the SNDR, with 5.9 dB of margin, nor the
+   static agreement sees; slips that touch one element live in the core,
+   which is drawn, where they are layout faults. The item stays in
+   signoff/pending.

@@ -110,6 +110,15 @@ def test_quantised_sine_7_cycles_in_128_samples():
     assert math.isnan(result.snr_db)
 
 
+def test_quantised_sine_7_cycles_in_128_samples_unwindowed():
+    # the same codes read coherently without a window, where the tone holds
+    # one bin: the reference that the datasheet gives beside the 51.3 dB
+    record = quantised(7, 128)
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    sndr_db = 10 * math.log10(power[7] / (power[1:].sum() - power[7]))
+    assert sndr_db == pytest.approx(49.71, abs=0.01)
+
+
 # harmonics and sign
 
 @pytest.mark.parametrize("sign", [1, -1])
