@@ -125,7 +125,8 @@ Timing
      - Value
    * - latency, code to output
      - one rising edge into ctrl, then the falling edge that follows, plus
-       0.5 to 0.6 ns to the middle of the output step
+       0.4 to 0.8 ns to the middle of the output step (the model bench's step
+       deck, ff_hot to ss_cold, in the run below)
    * - ready after en
      - the 33rd rising edge of clk after en (two to synchronise en, 30
        counted, one to register ready), 160 to 165 ns at 200 MHz
@@ -138,6 +139,9 @@ Figures
 -------
 
 .. include:: figures.rst
+
+Both configurations ended SIGNOFF PASS in that run. The run took 55.0 minutes
+on 8 cores and 226.4 CPU minutes in its benches (doc/ci_time.rst).
 
 The transistor rows simulate the extracted core (capacitance only) with
 the bias, clock buffer and drivers as schematics, and ctrl through d_cosim
@@ -152,33 +156,46 @@ transistor-level record of 4096 samples is too long for CI. At that length
 the plus and minus 5 bins that the measurement counts as signal take 11 of
 the 64 bins. measure/spectrum.py reads 51.35 dB on the ideal quantiser's
 128 codes, where an unwindowed coherent reading of the same codes gives
-49.71 dB (both in tests/test_spectrum.py), and it read TONE_DB dB on the
+49.71 dB (both in tests/test_spectrum.py), and it read 51.30 dB on the
 circuit's samples at tt in the run above. The short-record figure is to be
 compared with those 51.35 dB, not with a 4096-sample record's. The model's
 4096-sample tone carries the SNDR row.
 
 The model's output noise is an estimate: ngspice has no periodic noise
 analysis and its devices are silent in a transient, so the model adds white
-noise at the level that .noise gives at mid-scale, integrated to 100 MHz.
+noise at the level that .noise gives at mid-scale, integrated to 100 MHz
+(155 nA rms at tt, against 2.26 uA of quantisation noise).
+
+The model's static agreement reads 0.0001 LSB because the array adds its
+element currents almost exactly. The model takes its 19 element currents
+from 20 of the 256 codes of the same sweep, and its output conductance,
+which grows with the units on each side, from 50 mV moves of each pin at
+codes 0 and 255, so the other 236 codes are predictions.
 
 Curves
 ------
 
+Each plot was made by doc/curves.py (layout/plot.py for the core) from the
+results of the CI run of 2026-12-25 on commit 11bdad8, and names that run.
+
 .. figure:: dnl_inl.png
 
-   DNL and INL over the 256 codes.
+   DNL and INL over the 256 codes, the dnl bench's worst mismatch sample at
+   tt (sample 2 of 8).
 
 .. figure:: settle_step.png
 
-   Full-scale step, code 0 to 255 and back, on the extracted core.
+   Full-scale step, code 0 to 255 and back, on the extracted core at tt
+   (signoff/core.toml's settle bench).
 
 .. figure:: wake.png
 
-   Wake-up from en, with ready.
+   Wake-up from en, with ready, whole circuit at tt.
 
 .. figure:: spectrum.png
 
-   Output spectrum of the model's 4096-sample tone.
+   Output spectrum of the model's 4096-sample tone of 199 cycles at tt
+   without mismatch.
 
 .. figure:: core_layout.png
 

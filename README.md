@@ -49,27 +49,31 @@ slowly to vlow, so both switches of a pair are never off together.
 
 ## Results
 
-Figures of `signoff run` in the CI run of 2026-12-25 on commit 3a67092
-(`.ci/run` on a clean clone, 47.2 minutes on 8 cores, 184.2 CPU minutes in
-the benches; Measured CI time), copied from that run's spec/table.md. The
-CI run on commit 15c74cc, before the switch row's offsets were derived in
-layout/core.tcl and the size notes corrected, printed the same table. The
-core's own configuration (signoff/core.toml) ended SIGNOFF PASS: DRC clean,
-LVS matched, settling 1.1748 ns at worst (ss_cold) on the extraction, and
-the planted layout fault caught. The macro's ended SIGNOFF OPEN: every
-transistor row is met at every corner and mismatch sample, the planted
-circuit fault was caught by the full-scale ripple row, and what stays open
-is on signoff/pending (the model, the logic bench and flow, and the two
-faults that come with them).
+Figures of `signoff run` in the CI run of 2026-12-25 on commit 11bdad8
+(`.ci/run` on a clean clone, 55.0 minutes on 8 cores, 226.4 CPU minutes in
+the benches; Measured CI time), copied from that run's spec/table.md. Both
+configurations ended SIGNOFF PASS. The core's (signoff/core.toml): DRC
+clean, LVS matched, settling 1.1748 ns at worst (ss_cold) on the extraction,
+and the planted layout fault caught. The macro's: every row met at every
+corner and mismatch sample, the planted bias fault caught by the full-scale
+ripple row, and the planted logic fault caught by the self-checking bench. signoff/pending still lists the project's own open items: a planted
+circuit fault that a model row catches, which five recorded slips did not
+give (Design failures, Planted fault for the model), the drivers in the
+static sweep (dnl_drivers), and two budgets of the architecture (vlow_bump,
+idle_budget). [doc/datasheet.rst](doc/datasheet.rst) states the macro's figures and curves from
+the same run.
 
 Every row that simulates the core uses its extraction (capacitance only);
-the bias, drivers, clock buffer and ctrl are schematics. signoff labels
+the bias, drivers and clock buffer are schematics, and ctrl runs through
+d_cosim (as standard-cell transistors in the power row). signoff labels
 those rows "met on the schematic" because of the blocks that are not drawn.
-The model and logic-flow rows are not built yet and read "not measured".
 The dnl row is the one transistor row judged without the drivers: its static
 sweep sets the switch gates at the drivers' DC levels, because with the 19
 drivers in, its mismatch runs took up to 20 minutes each (signoff/pending,
-dnl_drivers).
+dnl_drivers). The model's static agreement reads 0.0001 LSB at every
+corner and sample: the model takes its element currents from 20 of the 256
+codes of the same sweep, so the other codes are predictions, and the array
+adds its element currents almost exactly.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Judged on |
 |---|---|---|---|---|---|---|---|---|
@@ -80,17 +84,17 @@ dnl_drivers).
 | from enable to the differential output within 0.5 LSB of mid-scale and ready high, whichever is later | at most 200 | 164.71 | ns | ss_cold | 164.68 | 164.71 | met on the schematic | extracted core, other blocks schematic |
 | vdda current while disabled, reference input off | at most 5 | 2.7614 | uA | ff_hot | 2.7614 | 2.7614 | met on the schematic | extracted core, other blocks schematic |
 | both supplies, full-scale tone near 10 MHz, logic included as transistors | at most 7 | 4.1886 | mW | tt | 4.1886 | 4.1886 | met on the schematic | extracted core, other blocks schematic |
-| model, coherent tone near 10 MHz, 4096 samples; parameters from the same corner and mismatch sample | at least 45 |  | dB |  |  |  | not measured | model (not built) |
-| largest difference between the model's and the transistors' static transfer over 256 codes | at most 0.15 |  | LSB |  |  |  | not measured | model (not built) |
+| model, coherent tone near 10 MHz, 4096 samples; parameters from the same corner and mismatch sample | at least 45 | 50.593 | dB | ff_hot sample 1 | 50.593 | 51.293 | met on the schematic | model, parameters from the extracted core and schematic blocks |
+| largest difference between the model's and the transistors' static transfer over 256 codes | at most 0.15 | 0.0001 | LSB | tt sample 1 | 0.0001 | 0.0001 | met on the schematic | model against the same run's transistor sweep |
 | whole circuit, logic through d_cosim, coherent tone near 10 MHz, short record | at least 45 | 51.301 | dB | tt | 51.301 | 51.301 | met on the schematic | extracted core, other blocks schematic |
 | whole circuit from enable: full-scale steps and every segment boundary, each settled sample against the ideal line | at most 0.5 | 0.028714 | LSB | ff_hot | 0.018685 | 0.028714 | met on the schematic | extracted core, other blocks schematic |
-| self-checking bench around the model | at most 0 |  |  |  |  |  | not measured | logic |
-| outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
-| worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | logic |
-| worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured | logic |
-| violations left after detailed routing | at most 0 |  |  |  |  |  | not measured | logic |
+| self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | logic: RTL and model |
+| outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic: RTL |
+| worst setup slack of the routed logic, slow and fast corners | at least 0 | 1.6153 | ns | tt | 1.6153 | 1.6153 | met | logic: routed standard cells |
+| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1253 | ns | tt | 0.1253 | 0.1253 | met | logic: routed standard cells |
+| violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | logic: routed standard cells |
 | ripple at 100 MHz, worse of mid-scale and full scale; extracted core | at least 30 | 52.742 | dB | ss_cold | 52.742 | 60.433 | met on the schematic (stretch) | extracted core, other blocks schematic |
-| model, two tones near 10 MHz | at most -50 |  | dBc |  |  |  | not measured (stretch) | model (not built) |
+| model, two tones near 10 MHz | at most -50 | -70.77 | dBc | ss_cold | -70.84 | -70.77 | met on the schematic (stretch) | model, parameters from the extracted core and schematic blocks |
 
 ## Layout
 
