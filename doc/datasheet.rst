@@ -126,7 +126,7 @@ Timing
    * - latency, code to output
      - one rising edge into ctrl, then the falling edge that follows, plus
        0.4 to 0.8 ns to the middle of the output step (the model bench's step
-       deck, ff_hot to ss_cold, in the run below)
+       deck, ff_hot to ss_cold, in the run named under Figures)
    * - ready after en
      - the 33rd rising edge of clk after en (two to synchronise en, 30
        counted, one to register ready), 160 to 165 ns at 200 MHz
@@ -141,7 +141,7 @@ Figures
 .. include:: figures.rst
 
 Both configurations ended SIGNOFF PASS in that run. The run took 55.0 minutes
-on 8 cores and 226.4 CPU minutes in its benches (doc/ci_time.rst).
+on 8 cores and 226.4 CPU minutes in its benches (Measured CI time).
 
 The transistor rows simulate the extracted core (capacitance only) with
 the bias, clock buffer and drivers as schematics, and ctrl through d_cosim
