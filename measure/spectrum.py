@@ -48,14 +48,8 @@ def bins_around(centre, width, length):
     return folded(np.arange(centre - width, centre + width + 1), length)
 
 
-def measure(samples, cycles, length=4096):
-    length = whole_number(length, "length")
-    cycles = whole_number(cycles, "cycles")
-    if not is_prime(cycles) or 2 * cycles >= length:
-        raise ValueError(f"cycles must be a prime below half the length ({length}), not {cycles}")
-    if length % cycles == 0:
-        raise ValueError(f"{cycles} cycles divide the length {length}, so the record repeats the same phases")
-
+def checked_record(samples, length):
+    """One finite, non-constant record of the given length, its mean taken out."""
     try:
         record = np.asarray(samples, dtype=float)
     except (TypeError, ValueError) as error:
@@ -71,7 +65,18 @@ def measure(samples, cycles, length=4096):
 
     # the mean is taken out before windowing, because the window would
     # otherwise spread any offset over bins 0 to 3, onto a low tone's bins
-    record = record - record.mean()
+    return record - record.mean()
+
+
+def measure(samples, cycles, length=4096):
+    length = whole_number(length, "length")
+    cycles = whole_number(cycles, "cycles")
+    if not is_prime(cycles) or 2 * cycles >= length:
+        raise ValueError(f"cycles must be a prime below half the length ({length}), not {cycles}")
+    if length % cycles == 0:
+        raise ValueError(f"{cycles} cycles divide the length {length}, so the record repeats the same phases")
+
+    record = checked_record(samples, length)
 
     power = np.abs(np.fft.fft(record * window(length))) ** 2
     bin_of = folded(np.arange(length), length)
@@ -119,14 +124,7 @@ def two_tone_imd3(samples, cycles, length=4096):
     if high - low <= 6:
         raise ValueError(f"tones at {low} and {high} cycles are too close to separate")
 
-    record = np.asarray(samples, dtype=float)
-    if record.ndim != 1 or record.size != length:
-        raise ValueError(f"record holds {record.size} samples, expected {length}")
-    if not np.isfinite(record).all():
-        raise ValueError("record holds samples that are NaN or infinite")
-    if np.ptp(record) == 0:
-        raise ValueError("record is constant, with no tones")
-    record = record - record.mean()
+    record = checked_record(samples, length)
     power = np.abs(np.fft.fft(record * window(length))) ** 2
 
     def around(centre):
