@@ -21,7 +21,7 @@ import spectrum  # noqa: E402
 
 CODES = 256
 UNITS = 255
-PERIOD_NS = 5.0
+CLOCK_NS = 5.0
 TONE_CYCLES = 199
 TWO_TONE_CYCLES = (199, 211)
 LENGTH = 4096
@@ -137,7 +137,7 @@ def wake_schedule():
     rtl = (ROOT / "rtl/ctrl.sv").read_text()
     wake_cycles = int(re.search(r"WAKE_CYCLES\s*=\s*(\d+)", rtl).group(1))
     fast_lead = int(re.search(r"FAST_LEAD\s*=\s*(\d+)", rtl).group(1))
-    fast_ns = decks.EN_RISE_NS + (wake_cycles - fast_lead + 3) * PERIOD_NS - 1.0
+    fast_ns = decks.EN_RISE_NS + (wake_cycles - fast_lead + 3) * CLOCK_NS - 1.0
     return fast_ns, fast_ns + 40.0
 
 
@@ -164,7 +164,7 @@ def crossing(x, y, level):
 
 
 def step_parameters(folder):
-    time, (sink_p, sink_n, clock) = columns(folder / "step.txt", 3)
+    time, (sink_p, sink_n) = columns(folder / "step.txt", 2)
     time = time * 1e9
     difference = sink_p - sink_n
     period = decks.PERIOD_NS

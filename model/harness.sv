@@ -20,20 +20,20 @@ module harness;
     real        quiet_p, quiet_n, outp, outn;
     logic       quiet_ready, ready;
 
-    iritxdac_model #(.NOISE(1'b0)) quiet (
+    // mean differential output over each latch period, falling edge to
+    // falling edge, sampled on the models' grid between their updates
+    localparam realtime GRID = 0.01;
+    localparam int STEPS = int'(PERIOD / GRID);
+
+    iritxdac_model #(.NOISE(1'b0), .GRID(GRID)) quiet (
         .clk(clk), .en(en), .code(code), .iref(iref), .vdda(vdda), .vddd(vddd), .vss(vss),
         .outp(quiet_p), .outn(quiet_n), .ready(quiet_ready));
 
-    iritxdac_model #(.NOISE(1'b1)) dut (
+    iritxdac_model #(.NOISE(1'b1), .GRID(GRID)) dut (
         .clk(clk), .en(en), .code(code), .iref(iref), .vdda(vdda), .vddd(vddd), .vss(vss),
         .outp(outp), .outn(outn), .ready(ready));
 
     always #(PERIOD / 2) clk = ~clk;
-
-    // mean differential output over each latch period, falling edge to
-    // falling edge, sampled on the model's grid between its updates
-    localparam realtime GRID = 0.01;
-    localparam int STEPS = int'(PERIOD / GRID);
 
     real quiet_mean, mean;
 
