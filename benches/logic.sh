@@ -71,38 +71,14 @@ load=50
 # below the bench's own count, to catch a run that skipped its checks
 min_checks=5000
 
-parameters() {
-    local side k weight
-    awk -v u=$unit -v r=$load 'BEGIN {
-        printf "r_load_p 0 %.12e\nr_load_n 0 %.12e\n", r, r
-        printf "drop_ref 0 %.12e\n", r * u * 255 / 2
-    }'
-    echo "vdda_nominal 0 1.2"
-    echo "iref_nominal 0 100e-6"
-    for side in p n; do
-        for k in $(seq 0 18); do
-            weight=$((k < 15 ? 16 : 1 << (k - 15)))
-            awk -v u=$unit -v w=$weight -v name="current_$side" -v k=$k \
-                'BEGIN { printf "%s %d %.12e\n", name, k, u * w }'
-        done
-    done
-    for name in leak_p leak_n conductance_p_empty conductance_p_unit conductance_n_empty \
-        conductance_n_unit ripple_p_fixed ripple_p_unit ripple_n_fixed ripple_n_unit noise_rms; do
-        echo "$name 0 0"
-    done
-    echo "wake_step 0 1"
-    for k in 0 1 2 3; do
-        echo "wake $k 1"
-    done
-    for k in $(seq 0 18); do
-        echo "delay $k 0.1"
-        echo "tau $k 0.005"
-        echo "glitch_rise $k 0"
-        echo "glitch_fall $k 0"
-    done
-}
-
-parameters > "$work/model_parameters.txt" || fail "cannot write the model's parameters"
+python3 - "$work/model_parameters.txt" "$unit" "$load" > "$work/parameters.log" 2>&1 << 'EOF' \
+    || { cat "$work/parameters.log" >&2; fail "cannot write the model's parameters"; }
+import sys
+sys.path.insert(0, "model")
+import bench
+path, unit, load = sys.argv[1], float(sys.argv[2]), float(sys.argv[3])
+bench.write_parameters(path, bench.ideal_parameters(unit, load, delay=0.1, tau=0.005))
+EOF
 
 # failures of one run; its RESULT line must be there exactly once
 failures() {

@@ -205,6 +205,25 @@ def step_parameters(folder):
     return {"delay": delay, "tau": tau, "glitch_rise": glitch_rise, "glitch_fall": glitch_fall}, fits
 
 
+def ideal_parameters(unit, load, delay, tau):
+    """Exact element currents into ideal loads, with no conductance, ripple,
+    noise or glitch, and a bias that is up at once: the known answers of the
+    model's tests and of the logic bench."""
+    weights = np.array(decks.WEIGHTS, dtype=float)
+    zero = np.zeros(decks.ELEMENTS)
+    return {
+        "r_load_p": load, "r_load_n": load, "drop_ref": load * unit * UNITS / 2,
+        "vdda_nominal": 1.2, "iref_nominal": 100e-6,
+        "current_p": unit * weights, "current_n": unit * weights, "leak_p": 0.0, "leak_n": 0.0,
+        "conductance_p_empty": 0.0, "conductance_p_unit": 0.0,
+        "conductance_n_empty": 0.0, "conductance_n_unit": 0.0,
+        "ripple_p_fixed": 0.0, "ripple_p_unit": 0.0, "ripple_n_fixed": 0.0, "ripple_n_unit": 0.0,
+        "noise_rms": 0.0, "wake_step": 1.0, "wake": np.ones(4),
+        "delay": np.full(decks.ELEMENTS, delay), "tau": np.full(decks.ELEMENTS, tau),
+        "glitch_rise": zero, "glitch_fall": zero,
+    }
+
+
 def write_parameters(path, parameters):
     with open(path, "w") as output:
         for name, value in parameters.items():

@@ -19,18 +19,7 @@ LSB = 2 * LOAD * UNIT
 
 
 def ideal_parameters():
-    weights = np.array(decks.WEIGHTS, dtype=float)
-    return {
-        "r_load_p": LOAD, "r_load_n": LOAD, "drop_ref": LOAD * UNIT * 255 / 2,
-        "vdda_nominal": 1.2, "iref_nominal": 100e-6,
-        "current_p": UNIT * weights, "current_n": UNIT * weights, "leak_p": 0.0, "leak_n": 0.0,
-        "conductance_p_empty": 0.0, "conductance_p_unit": 0.0,
-        "conductance_n_empty": 0.0, "conductance_n_unit": 0.0,
-        "ripple_p_fixed": 0.0, "ripple_p_unit": 0.0, "ripple_n_fixed": 0.0, "ripple_n_unit": 0.0,
-        "noise_rms": 0.0, "wake_step": 1.0, "wake": np.ones(4),
-        "delay": np.zeros(decks.ELEMENTS), "tau": np.full(decks.ELEMENTS, 0.001),
-        "glitch_rise": np.zeros(decks.ELEMENTS), "glitch_fall": np.zeros(decks.ELEMENTS),
-    }
+    return bench.ideal_parameters(UNIT, LOAD, delay=0.0, tau=0.001)
 
 
 def run(folder, parameters):
