@@ -25,6 +25,7 @@ CLOCK_NS = 5.0
 TONE_CYCLES = 199
 TWO_TONE_CYCLES = (199, 211)
 LENGTH = 4096
+START_UP = 64
 WAKE_STEP_NS = 1.0
 
 
@@ -210,7 +211,6 @@ def ideal_parameters(unit, load, delay, tau):
     noise or glitch, and a bias that is up at once: the known answers of the
     model's tests and of the logic bench."""
     weights = np.array(decks.WEIGHTS, dtype=float)
-    zero = np.zeros(decks.ELEMENTS)
     return {
         "r_load_p": load, "r_load_n": load, "drop_ref": load * unit * UNITS / 2,
         "vdda_nominal": 1.2, "iref_nominal": 100e-6,
@@ -220,7 +220,7 @@ def ideal_parameters(unit, load, delay, tau):
         "ripple_p_fixed": 0.0, "ripple_p_unit": 0.0, "ripple_n_fixed": 0.0, "ripple_n_unit": 0.0,
         "noise_rms": 0.0, "wake_step": 1.0, "wake": np.ones(4),
         "delay": np.full(decks.ELEMENTS, delay), "tau": np.full(decks.ELEMENTS, tau),
-        "glitch_rise": zero, "glitch_fall": zero,
+        "glitch_rise": np.zeros(decks.ELEMENTS), "glitch_fall": np.zeros(decks.ELEMENTS),
     }
 
 
@@ -240,8 +240,10 @@ def run_model(folder, vdda, vddd):
     harness = ROOT / "build/model/Vharness"
     if not harness.exists():
         raise BenchError(f"{harness} is not built (make model)")
-    result = subprocess.run([str(harness), f"+vdda={vdda}", f"+vddd={vddd}"], cwd=folder,
-                            capture_output=True, text=True)
+    low, high = TWO_TONE_CYCLES
+    arguments = [f"+vdda={vdda}", f"+vddd={vddd}", f"+length={LENGTH}", f"+start_up={START_UP}",
+                 f"+tone={TONE_CYCLES}", f"+low={low}", f"+high={high}"]
+    result = subprocess.run([str(harness), *arguments], cwd=folder, capture_output=True, text=True)
     (folder / "harness.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "harness: done" not in result.stdout:
         raise BenchError(f"the model's harness did not finish: {result.stdout[-400:]}{result.stderr[-400:]}")

@@ -3,12 +3,10 @@
 module harness;
 
     localparam realtime PERIOD = 5.0;
-    localparam int LENGTH = 4096;
-    localparam int START_UP = 64;
-    localparam int TONE_CYCLES = 199;
-    localparam int LOW_CYCLES = 199;
-    localparam int HIGH_CYCLES = 211;
     localparam real PI = 3.14159265358979;
+
+    // record length, start-up and tone cycles, from the model bench
+    int length, start_up, tone_cycles, low_cycles, high_cycles;
 
     logic       clk = 1'b0;
     logic       en = 1'b0;
@@ -20,8 +18,10 @@ module harness;
     real        quiet_p, quiet_n, outp, outn;
     logic       quiet_ready, ready;
 
-    // mean differential output over each latch period, falling edge to
-    // falling edge, sampled on the models' grid between their updates
+    // Each sample is the mean differential output over the period that holds
+    // its code, from a falling edge plus the model's output delay to the next
+    // edge plus the same, so settling and glitches count and a common delay
+    // only shifts the record. Sampled on the models' grid between their updates.
     localparam realtime GRID = 0.01;
     localparam int STEPS = int'(PERIOD / GRID);
 
@@ -35,14 +35,17 @@ module harness;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    real quiet_mean, mean;
+    // means of the window that starts at falling edge w, and the last one done
+    real quiet_means [int];
+    real means [int];
+    int  done = 0;
 
     initial begin
         real quiet_sum, sum;
-        quiet_mean = 0.0;
-        mean = 0.0;
         #(PERIOD);
-        forever begin
+        if (dut.latency != quiet.latency) $fatal(1, "harness: the two models disagree on their delay");
+        #(dut.latency);
+        for (int w = 1; ; w++) begin
             quiet_sum = 0.0;
             sum = 0.0;
             for (int step = 0; step < STEPS; step++) begin
@@ -50,10 +53,17 @@ module harness;
                 quiet_sum += quiet_n - quiet_p;
                 sum += outn - outp;
             end
-            quiet_mean = quiet_sum / STEPS;
-            mean = sum / STEPS;
+            quiet_means[w] = quiet_sum / STEPS;
+            means[w] = sum / STEPS;
+            done = w;
         end
     end
+
+    // window of a code set just after a rising edge: ctrl registers it on the
+    // next rising edge and the latches take it on the falling edge after that
+    function automatic int window_of_code();
+        return int'($floor($realtime / PERIOD)) + 2;
+    endfunction
 
     function automatic logic [7:0] quantised(input real level);
         int rounded = int'($floor(level + 0.5));
@@ -62,36 +72,37 @@ module harness;
         return 8'(rounded);
     endfunction
 
-    // one record: START_UP periods dropped, then LENGTH period means
-    task automatic record(input string name, input int low, input int high, input real amplitude);
-        int file;
-        file = $fopen(name, "w");
-        if (file == 0) $fatal(1, "harness: cannot write %s", name);
-        for (int n = 0; n < START_UP + LENGTH; n++) begin
+    // one tone: start_up codes, then length codes whose windows make the record
+    task automatic tone(input int low, input int high, input real amplitude, output int first);
+        for (int n = 0; n < start_up + length; n++) begin
             @(posedge clk);
             #0.1;
-            code = quantised(127.5 + amplitude * ($sin(2.0 * PI * low * (n % LENGTH) / LENGTH)
-                                               + (high > 0 ? $sin(2.0 * PI * high * (n % LENGTH) / LENGTH) : 0.0)));
-            @(negedge clk);
-            #0.01;
-            if (n >= START_UP + 2) $fdisplay(file, "%.12e", mean);
+            code = quantised(127.5 + amplitude * ($sin(2.0 * PI * low * (n % length) / length)
+                                               + (high > 0 ? $sin(2.0 * PI * high * (n % length) / length) : 0.0)));
+            if (n == start_up) first = window_of_code();
         end
-        // the two periods still in the pipeline
-        repeat (2) begin
-            @(negedge clk);
-            #0.01;
-            $fdisplay(file, "%.12e", mean);
-        end
+    endtask
+
+    task automatic write_record(input string name, input int first);
+        int file = $fopen(name, "w");
+        if (file == 0) $fatal(1, "harness: cannot write %s", name);
+        for (int w = first; w < first + length; w++) $fdisplay(file, "%.12e", means[w]);
         $fclose(file);
     endtask
 
     initial begin
         int file;
+        int settled [256];
+        int tone_first, two_tone_first;
         realtime en_at, ready_at;
 
-        // supplies of the corner
+        // supplies of the corner and the records
         if (!$value$plusargs("vdda=%f", vdda) || !$value$plusargs("vddd=%f", vddd))
             $fatal(1, "harness: +vdda= and +vddd= must be given");
+        if (!$value$plusargs("length=%d", length) || !$value$plusargs("start_up=%d", start_up)
+                || !$value$plusargs("tone=%d", tone_cycles) || !$value$plusargs("low=%d", low_cycles)
+                || !$value$plusargs("high=%d", high_cycles))
+            $fatal(1, "harness: +length=, +start_up=, +tone=, +low= and +high= must be given");
 
         // wake-up
         repeat (4) @(posedge clk);
@@ -100,22 +111,31 @@ module harness;
         @(posedge ready);
         ready_at = $realtime;
         $display("harness: ready %0.1f ns after en", ready_at - en_at);
+        $display("harness: output delay %0.2f ns after the falling edge", dut.latency);
         repeat (8) @(posedge clk);
 
-        // static transfer, the last of four periods at each code
-        file = $fopen("model_static.txt", "w");
-        if (file == 0) $fatal(1, "harness: cannot write model_static.txt");
+        // Static transfer, the third of four periods at each code, where an
+        // element quicker than the output's delay cannot yet carry the next
+        // code into the window; then the tones. The codes run on without a
+        // break, and the files are written once the last window is done, so
+        // that the output's delay moves no code and no noise draw against the
+        // clock.
         for (int c = 0; c < 256; c++) begin
             @(posedge clk);
             #0.1 code = 8'(c);
-            repeat (4) @(negedge clk);
-            #0.01 $fdisplay(file, "%0d %.12e", c, quiet_mean);
+            settled[c] = window_of_code() + 2;
+            repeat (3) @(posedge clk);
         end
-        $fclose(file);
+        tone(tone_cycles, 0, 127.5, tone_first);
+        tone(low_cycles, high_cycles, 63.75, two_tone_first);
+        wait (done >= two_tone_first + length - 1);
 
-        // tones
-        record("model_tone.txt", TONE_CYCLES, 0, 127.5);
-        record("model_two_tone.txt", LOW_CYCLES, HIGH_CYCLES, 63.75);
+        file = $fopen("model_static.txt", "w");
+        if (file == 0) $fatal(1, "harness: cannot write model_static.txt");
+        for (int c = 0; c < 256; c++) $fdisplay(file, "%0d %.12e", c, quiet_means[settled[c]]);
+        $fclose(file);
+        write_record("model_tone.txt", tone_first);
+        write_record("model_two_tone.txt", two_tone_first);
         $display("harness: done");
         $finish;
     end

@@ -42,6 +42,10 @@ module iritxdac_model #(
 
     int weight [ELEMENTS];
 
+    // output delay after the falling edge, the units' mean element delay on
+    // the output grid; the output holds a code from there to the next edge's
+    realtime latency;
+
     initial begin
         int file, index, count;
         logic [8*24-1:0] name;
@@ -91,6 +95,10 @@ module iritxdac_model #(
         end
         $fclose(file);
         if (wake_points < 2) $fatal(1, "iritxdac_model: no wake-up envelope in %s", PARAMETERS);
+
+        latency = 0.0;
+        for (int k = 0; k < ELEMENTS; k++) latency += weight[k] * delay[k];
+        latency = GRID * $floor(latency / UNITS / GRID + 0.5);
     end
 
     // control logic
@@ -129,12 +137,19 @@ module iritxdac_model #(
                 if (latched[k] != state[k]) switched[k] = $realtime;
             state = latched;
         end
+    end
 
-        // output noise, one draw a period on each side
-        if (NOISE) begin
-            noise_p = noise_rms / $sqrt(2.0) * $dist_normal(seed, 0, 1000000) * 1.0e-6;
-            noise_n = noise_rms / $sqrt(2.0) * $dist_normal(seed, 0, 1000000) * 1.0e-6;
-        end
+    // Output noise, one draw a period on each side. The draw lands with the
+    // output's own change, so a sample over the period that holds a code
+    // takes exactly one draw.
+    always @(negedge clk) begin
+        if (NOISE) fork
+            begin
+                #(latency);
+                noise_p = noise_rms / $sqrt(2.0) * $dist_normal(seed, 0, 1000000) * 1.0e-6;
+                noise_n = noise_rms / $sqrt(2.0) * $dist_normal(seed, 0, 1000000) * 1.0e-6;
+            end
+        join_none
     end
 
     always @(posedge en) enabled_at = $realtime;

@@ -18,11 +18,12 @@ LOAD = 50.0
 LSB = 2 * LOAD * UNIT
 
 
-def ideal_parameters():
-    return bench.ideal_parameters(UNIT, LOAD, delay=0.0, tau=0.001)
+def ideal_parameters(delay=0.0, tau=0.001):
+    return bench.ideal_parameters(UNIT, LOAD, delay=delay, tau=tau)
 
 
 def run(folder, parameters):
+    folder.mkdir(parents=True, exist_ok=True)
     bench.write_parameters(folder / "model_parameters.txt", parameters)
     bench.run_model(folder, 1.2, 1.2)
     return bench.model_static(folder), bench.record(folder, "model_tone.txt")
@@ -33,9 +34,31 @@ def ideal(tmp_path_factory):
     return run(tmp_path_factory.mktemp("ideal"), ideal_parameters())
 
 
+def tone_level(index):
+    phase = 2 * np.pi * bench.TONE_CYCLES * (index % bench.LENGTH) / bench.LENGTH
+    return 127.5 + 127.5 * np.sin(phase)
+
+
 def quantised_tone():
-    phase = 2 * np.pi * bench.TONE_CYCLES * np.arange(bench.LENGTH) / bench.LENGTH
-    return np.clip(np.floor(127.5 + 127.5 * np.sin(phase) + 0.5), 0, 255)
+    return np.clip(np.floor(tone_level(np.arange(bench.LENGTH)) + 0.5), 0, 255)
+
+
+def recorded_codes():
+    """The code behind each sample of the tone record and the one before it,
+    and the samples where either sits on a half code, which the harness's
+    sine may round the other way."""
+    level = tone_level(bench.START_UP + np.arange(-1, bench.LENGTH))
+    codes = np.clip(np.floor(level + 0.5), 0, 255).astype(int)
+    tie = np.abs(level - np.floor(level) - 0.5) < 1e-9
+    return codes[1:], codes[:-1], tie[1:] | tie[:-1]
+
+
+def quantiser_sndr():
+    return spectrum.measure(quantised_tone(), bench.TONE_CYCLES, bench.LENGTH).sndr_db
+
+
+def sndr(tone):
+    return spectrum.measure(tone, bench.TONE_CYCLES, bench.LENGTH).sndr_db
 
 
 def test_ideal_elements_give_a_straight_transfer(ideal):
@@ -46,10 +69,81 @@ def test_ideal_elements_give_a_straight_transfer(ideal):
 
 def test_ideal_elements_give_the_quantiser_sndr(ideal):
     _, tone = ideal
-    expected = spectrum.measure(quantised_tone(), bench.TONE_CYCLES, bench.LENGTH).sndr_db
-    measured = spectrum.measure(tone, bench.TONE_CYCLES, bench.LENGTH).sndr_db
-    assert 49.0 < expected < 51.0
-    assert measured == pytest.approx(expected, abs=0.05)
+    assert 49.0 < quantiser_sndr() < 51.0
+    assert sndr(tone) == pytest.approx(quantiser_sndr(), abs=0.05)
+
+
+# A sample that straddled two codes would read above the quantiser: 51.15 dB
+# at 0.6 ns and 53.08 dB at 2.5 ns with a window from one falling edge to the next.
+@pytest.mark.parametrize("delay", [0.0, 0.6, 2.5])
+def test_each_sample_holds_its_own_code(tmp_path, delay):
+    _, tone = run(tmp_path, ideal_parameters(delay=delay))
+    codes, _, tie = recorded_codes()
+    assert tie.sum() <= 4
+    assert np.abs(tone / LSB - (codes - 127.5))[~tie].max() < 1e-3
+    assert sndr(tone) == pytest.approx(quantiser_sndr(), abs=0.05)
+
+
+def test_settling_time_constant_costs_little(tmp_path):
+    # a common settling is a two-tap filter, 0.98 and 0.02 at 0.1 ns in 5 ns
+    _, tone = run(tmp_path, ideal_parameters(delay=0.6, tau=0.1))
+    assert sndr(tone) == pytest.approx(quantiser_sndr(), abs=0.2)
+
+
+def test_known_glitch_areas(tmp_path):
+    # R A / T in the sample of each transition: half an LSB on the way up,
+    # a quarter LSB the other way on the way down
+    element = 16
+    clean = ideal_parameters(delay=0.6, tau=0.1)
+    glitchy = ideal_parameters(delay=0.6, tau=0.1)
+    area_rise = 0.5 * LSB * bench.CLOCK_NS / LOAD
+    area_fall = -0.25 * LSB * bench.CLOCK_NS / LOAD
+    glitchy["glitch_rise"][element] = area_rise
+    glitchy["glitch_fall"][element] = area_fall
+    _, reference = run(tmp_path / "clean", clean)
+    _, tone = run(tmp_path / "glitch", glitchy)
+
+    codes, before, tie = recorded_codes()
+    now = np.array([decks.element_on(code, element) for code in codes])
+    then = np.array([decks.element_on(code, element) for code in before])
+    expected = np.where(now & ~then, 0.5, 0.0) + np.where(then & ~now, -0.25, 0.0)
+    assert (now & ~then).sum() > 100 and (then & ~now).sum() > 100
+    assert np.abs((tone - reference) / LSB - expected)[~tie].max() < 1e-3
+
+
+def circuit_like_parameters(shift):
+    """Element currents, delays, time constants and glitches of the spread the
+    model bench reads from the transistors, with every delay moved by shift."""
+    rng = np.random.default_rng(7)
+    weights = np.array(decks.WEIGHTS, dtype=float)
+    parameters = ideal_parameters()
+    parameters["current_p"] = UNIT * weights * (1 + 0.015 / np.sqrt(weights) * rng.standard_normal(decks.ELEMENTS))
+    parameters["current_n"] = parameters["current_p"] * (1 + 1e-3 * rng.standard_normal(decks.ELEMENTS))
+    parameters["delay"] = 0.5 + 0.03 * rng.random(decks.ELEMENTS) + shift
+    parameters["tau"] = 0.05 + 0.025 * rng.random(decks.ELEMENTS)
+    parameters["glitch_rise"] = -1.5e-7 * weights
+    parameters["glitch_fall"] = 2.5e-7 * weights
+    parameters["noise_rms"] = 155e-9
+    return parameters
+
+
+def test_a_common_delay_leaves_the_record(tmp_path):
+    _, reference = run(tmp_path / "none", circuit_like_parameters(0.0))
+    assert sndr(reference) < quantiser_sndr() - 0.05
+    for shift in (0.6, 2.5):
+        _, tone = run(tmp_path / f"shift{shift}", circuit_like_parameters(shift))
+        assert np.abs(tone - reference).max() / LSB < 1e-3
+        assert sndr(tone) == pytest.approx(sndr(reference), abs=0.01)
+
+
+def test_quicker_elements_leave_the_static_transfer(tmp_path):
+    # binary elements 0.2 ns ahead of the units' mean delay move before the
+    # output's own delay, up to 0.6 LSB into a window that ended there
+    parameters = ideal_parameters(delay=0.6)
+    parameters["delay"][decks.UNARY:] = 0.4
+    static, _ = run(tmp_path, parameters)
+    line = LSB * (np.arange(256) - 127.5)
+    assert np.abs(static - line).max() / LSB < 1e-4
 
 
 @pytest.mark.parametrize("element", [3, 16])
