@@ -169,8 +169,10 @@ def step_parameters(folder):
     time = time * 1e9
     difference = sink_p - sink_n
     period = decks.PERIOD_NS
-    delay = np.zeros(decks.ELEMENTS)
-    tau = np.zeros(decks.ELEMENTS)
+    delay_rise = np.zeros(decks.ELEMENTS)
+    delay_fall = np.zeros(decks.ELEMENTS)
+    tau_rise = np.zeros(decks.ELEMENTS)
+    tau_fall = np.zeros(decks.ELEMENTS)
     glitch_rise = np.zeros(decks.ELEMENTS)
     glitch_fall = np.zeros(decks.ELEMENTS)
     fits = []
@@ -192,18 +194,22 @@ def step_parameters(folder):
         fits.append((before, after, step_delay, step_tau, area))
 
         # a step of several elements shares its glitch (A ns) by weight; the
-        # falling step gives every element its falling glitch and nothing else
+        # falling step gives every element its falling delay, time constant
+        # and glitch
         weight = sum(decks.WEIGHTS[k] for k in moved)
         for k in moved:
             if after < before:
+                delay_fall[k] = step_delay
+                tau_fall[k] = step_tau
                 glitch_fall[k] = area * decks.WEIGHTS[k] / weight
             else:
-                delay[k] = step_delay
-                tau[k] = step_tau
+                delay_rise[k] = step_delay
+                tau_rise[k] = step_tau
                 glitch_rise[k] = area * decks.WEIGHTS[k] / weight
-    if not (tau > 0).all():
+    if not ((tau_rise > 0) & (tau_fall > 0)).all():
         raise BenchError("a time constant was not measured")
-    return {"delay": delay, "tau": tau, "glitch_rise": glitch_rise, "glitch_fall": glitch_fall}, fits
+    return {"delay_rise": delay_rise, "delay_fall": delay_fall, "tau_rise": tau_rise, "tau_fall": tau_fall,
+            "glitch_rise": glitch_rise, "glitch_fall": glitch_fall}, fits
 
 
 def ideal_parameters(unit, load, delay, tau):
@@ -219,7 +225,8 @@ def ideal_parameters(unit, load, delay, tau):
         "conductance_n_empty": 0.0, "conductance_n_unit": 0.0,
         "ripple_p_fixed": 0.0, "ripple_p_unit": 0.0, "ripple_n_fixed": 0.0, "ripple_n_unit": 0.0,
         "noise_rms": 0.0, "wake_step": 1.0, "wake": np.ones(4),
-        "delay": np.full(decks.ELEMENTS, delay), "tau": np.full(decks.ELEMENTS, tau),
+        "delay_rise": np.full(decks.ELEMENTS, delay), "delay_fall": np.full(decks.ELEMENTS, delay),
+        "tau_rise": np.full(decks.ELEMENTS, tau), "tau_fall": np.full(decks.ELEMENTS, tau),
         "glitch_rise": np.zeros(decks.ELEMENTS), "glitch_fall": np.zeros(decks.ELEMENTS),
     }
 

@@ -31,8 +31,10 @@ module iritxdac_model #(
     real leak_p, leak_n;
     real conductance_p_empty, conductance_p_unit, conductance_n_empty, conductance_n_unit;
     real ripple_p_fixed, ripple_p_unit, ripple_n_fixed, ripple_n_unit;
-    real delay [ELEMENTS];
-    real tau [ELEMENTS];
+    real delay_rise [ELEMENTS];
+    real delay_fall [ELEMENTS];
+    real tau_rise [ELEMENTS];
+    real tau_fall [ELEMENTS];
     real glitch_rise [ELEMENTS];
     real glitch_fall [ELEMENTS];
     real noise_rms;
@@ -42,8 +44,9 @@ module iritxdac_model #(
 
     int weight [ELEMENTS];
 
-    // output delay after the falling edge, the units' mean element delay on
-    // the output grid; the output holds a code from there to the next edge's
+    // output delay after the falling edge, the units' mean element delay
+    // over both directions, on the output grid; the output holds a code from
+    // there to the next edge's
     realtime latency;
 
     initial begin
@@ -78,8 +81,10 @@ module iritxdac_model #(
                 "ripple_p_unit": ripple_p_unit = value;
                 "ripple_n_fixed": ripple_n_fixed = value;
                 "ripple_n_unit": ripple_n_unit = value;
-                "delay": delay[index] = value;
-                "tau": tau[index] = value;
+                "delay_rise": delay_rise[index] = value;
+                "delay_fall": delay_fall[index] = value;
+                "tau_rise": tau_rise[index] = value;
+                "tau_fall": tau_fall[index] = value;
                 "glitch_rise": glitch_rise[index] = value;
                 "glitch_fall": glitch_fall[index] = value;
                 "noise_rms": noise_rms = value;
@@ -97,8 +102,8 @@ module iritxdac_model #(
         if (wake_points < 2) $fatal(1, "iritxdac_model: no wake-up envelope in %s", PARAMETERS);
 
         latency = 0.0;
-        for (int k = 0; k < ELEMENTS; k++) latency += weight[k] * delay[k];
-        latency = GRID * $floor(latency / UNITS / GRID + 0.5);
+        for (int k = 0; k < ELEMENTS; k++) latency += weight[k] * (delay_rise[k] + delay_fall[k]);
+        latency = GRID * $floor(latency / (2 * UNITS) / GRID + 0.5);
     end
 
     // control logic
@@ -166,22 +171,31 @@ module iritxdac_model #(
         return wake[below] + (position - below) * (wake[below + 1] - wake[below]);
     endfunction
 
+    // an element's last transition: rising to outp or falling to outn
+    function automatic real delay_of(input int k);
+        return state[k] ? delay_rise[k] : delay_fall[k];
+    endfunction
+
+    function automatic real tau_of(input int k);
+        return state[k] ? tau_rise[k] : tau_fall[k];
+    endfunction
+
     // share of an element's current that has arrived, x after its clock edge
     function automatic real arrived(input int k, input realtime x);
-        if (x < delay[k]) return 0.0;
-        return 1.0 - $exp(-(x - delay[k]) / tau[k]);
+        if (x < delay_of(k)) return 0.0;
+        return 1.0 - $exp(-(x - delay_of(k)) / tau_of(k));
     endfunction
 
     // glitch in sink_p - sink_n, its area (A ns) spread evenly over one
     // time constant after the delay
     function automatic real glitch_current(input int k, input realtime x);
-        if (x < delay[k] || x >= delay[k] + tau[k]) return 0.0;
-        return (state[k] ? glitch_rise[k] : glitch_fall[k]) / tau[k];
+        if (x < delay_of(k) || x >= delay_of(k) + tau_of(k)) return 0.0;
+        return (state[k] ? glitch_rise[k] : glitch_fall[k]) / tau_of(k);
     endfunction
 
     // a transition is within 1e-6 of its end 14 time constants after its delay
     function automatic bit moving(input int k, input realtime now);
-        return now - switched[k] < delay[k] + 14.0 * tau[k];
+        return now - switched[k] < delay_of(k) + 14.0 * tau_of(k);
     endfunction
 
     // output currents and load voltages

@@ -111,6 +111,30 @@ def test_known_glitch_areas(tmp_path):
     assert np.abs((tone - reference) / LSB - expected)[~tie].max() < 1e-3
 
 
+def test_falling_later_than_rising(tmp_path):
+    # Rising 0.6 ns and falling 0.9 ns after the edge, against an output
+    # delay of 0.75 ns: a rising element lands 0.15 ns inside the window
+    # before its code, a falling one stays 0.15 ns into its code's window,
+    # each 0.03 LSB a unit. Swapped directions would flip both signs.
+    parameters = ideal_parameters(delay=0.6)
+    parameters["delay_fall"][:] = 0.9
+    _, tone = run(tmp_path, parameters)
+
+    def units(now, then):
+        return sum(decks.WEIGHTS[k] * (decks.element_on(now, k) and not decks.element_on(then, k))
+                   for k in range(decks.ELEMENTS))
+
+    # the last sample's next code is the two-tone record's first
+    codes, before, tie = recorded_codes()
+    codes, before, after = codes[:-1], before[:-1], codes[1:]
+    rising_next = np.array([units(later, code) for code, later in zip(codes, after)])
+    falling_here = np.array([units(earlier, code) for code, earlier in zip(codes, before)])
+    expected = 0.03 * (rising_next + falling_here)
+    usable = ~(tie[:-1] | tie[1:])
+    assert rising_next.max() > 20 and falling_here.max() > 20
+    assert np.abs(tone[:-1] / LSB - (codes - 127.5) - expected)[usable].max() < 2e-3
+
+
 def circuit_like_parameters(shift):
     """Element currents, delays, time constants and glitches of the spread the
     model bench reads from the transistors, with every delay moved by shift."""
@@ -119,8 +143,10 @@ def circuit_like_parameters(shift):
     parameters = ideal_parameters()
     parameters["current_p"] = UNIT * weights * (1 + 0.015 / np.sqrt(weights) * rng.standard_normal(decks.ELEMENTS))
     parameters["current_n"] = parameters["current_p"] * (1 + 1e-3 * rng.standard_normal(decks.ELEMENTS))
-    parameters["delay"] = 0.5 + 0.03 * rng.random(decks.ELEMENTS) + shift
-    parameters["tau"] = 0.05 + 0.025 * rng.random(decks.ELEMENTS)
+    parameters["delay_rise"] = 0.5 + 0.03 * rng.random(decks.ELEMENTS) + shift
+    parameters["delay_fall"] = 0.52 + 0.03 * rng.random(decks.ELEMENTS) + shift
+    parameters["tau_rise"] = 0.05 + 0.025 * rng.random(decks.ELEMENTS)
+    parameters["tau_fall"] = 0.05 + 0.025 * rng.random(decks.ELEMENTS)
     parameters["glitch_rise"] = -1.5e-7 * weights
     parameters["glitch_fall"] = 2.5e-7 * weights
     parameters["noise_rms"] = 155e-9
@@ -140,7 +166,8 @@ def test_quicker_elements_leave_the_static_transfer(tmp_path):
     # binary elements 0.2 ns ahead of the units' mean delay move before the
     # output's own delay, up to 0.6 LSB into a window that ended there
     parameters = ideal_parameters(delay=0.6)
-    parameters["delay"][decks.UNARY:] = 0.4
+    parameters["delay_rise"][decks.UNARY:] = 0.4
+    parameters["delay_fall"][decks.UNARY:] = 0.4
     static, _ = run(tmp_path, parameters)
     line = LSB * (np.arange(256) - 127.5)
     assert np.abs(static - line).max() / LSB < 1e-4
