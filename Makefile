@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-LEAVES := bias unit driver clkbuf
+LEAVES := bias unit switch driver clkbuf
 NETLISTS := $(LEAVES:%=build/%.spice)
 
 .PHONY: all netlists logic model flow stimulus layout hold test clean
@@ -20,6 +20,9 @@ build/%.spice: schematic/%.sch | build
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/$*.tmp > $@
 	rm build/$*.tmp
 	grep -q '^\.subckt $* ' $@
+
+# the switch's symbol carries its default unit count onto the .subckt line
+build/switch.spice: schematic/switch.sym
 
 netlist/core.spice: netlist/core.py
 	$(PYTHON) netlist/core.py > $@.tmp && mv $@.tmp $@

@@ -2,30 +2,20 @@
 """Types out netlist/core.spice: 255 units, 19 switch pairs and the dummy ring.
 
 Each cell's units join at one common node, which its switch pair steers to
-outp or outn. The pair is one multi-finger device a side, a 2 um finger for
-each unit of the cell, so every cell's switch runs at the unit's current
-density and the layout draws it as one device."""
+outp or outn. The pair is schematic/switch.sch, one multi-finger device a
+side with a 2 um finger for each unit of the cell, so every cell's switch runs
+at the unit's current density and the layout draws it as one device."""
 
 UNARY_CELLS = 15
 UNARY_WEIGHT = 16
 BINARY_WEIGHTS = (1, 2, 4, 8)
 DUMMIES = 69
 
-# 2 um a unit at minimum length lifts the common node to 0.53 V at
-# ss, 1.08 V, 85 C, full scale, which leaves the cascode 66 mV over saturation
-SWITCH_FINGER_UM = 2.0
-SWITCH_LENGTH_UM = 0.13
-
 
 def cells():
     """Cell index and unit count; cells 0 to 14 are unary, 15 to 18 binary from the LSB up."""
     weights = [UNARY_WEIGHT] * UNARY_CELLS + list(BINARY_WEIGHTS)
     return list(enumerate(weights))
-
-
-def switch(name, drain, gate, source, units):
-    width = SWITCH_FINGER_UM * units
-    return f"{name} {drain} {gate} {source} vss sg13_lv_nmos w={width:g}u l={SWITCH_LENGTH_UM:g}u ng={units}"
 
 
 def main():
@@ -41,8 +31,7 @@ def main():
         for _ in range(weight):
             lines.append(f"xu{unit} com{index} vbn vcn vss unit")
             unit += 1
-        lines.append(switch(f"xsp{index}", "outp", f"gp{index}", f"com{index}", weight))
-        lines.append(switch(f"xsn{index}", "outn", f"gn{index}", f"com{index}", weight))
+        lines.append(f"xsw{index} outp outn gp{index} gn{index} com{index} vss switch units={weight}")
 
     lines.append("* dummy ring")
     for index in range(DUMMIES):

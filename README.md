@@ -168,7 +168,7 @@ doc/datasheet.rst describes the macro for its users.
 
 | Folder | Contents |
 |---|---|
-| schematic/ | xschem leaf cells: bias, unit, driver, clkbuf |
+| schematic/ | xschem leaf cells: bias, unit, switch, driver, clkbuf |
 | netlist/ | the core's schematic (typed out by core.py), the top level, ctrl for d_cosim, and the script that maps ctrl onto standard cells |
 | layout/ | the core's Magic script, its plot and the layout rule check |
 | rtl/ | ctrl in SystemVerilog |
