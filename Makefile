@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := bias unit switch driver clkbuf
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists logic model flow stimulus layout hold test clean
+.PHONY: all netlists logic model flow stimulus layout hold test pytest rules signoff-core signoff-macro clean
 all: netlists netlist/core.spice logic model stimulus layout
 
 # leaf cells
@@ -83,11 +83,21 @@ build:
 hold: all
 	signoff sim signoff/iritxdac.toml hold --corner tt,ss_cold,ff_hot --out build/hold
 
+# The tests, the rule check, the hold bench and the two configurations run
+# side by side, each target's output printed whole when it ends.
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(MAKE) --output-sync=target -j5 pytest rules hold signoff-core signoff-macro
+
+pytest: all
+	$(PYTHON) -m pytest -q -n auto tests
+
+rules: all
 	$(PYTHON_EXE) layout/rules.py build/layout/core.gds
-	$(MAKE) hold
+
+signoff-core: all
 	signoff run signoff/core.toml
+
+signoff-macro: all
 	signoff run signoff/iritxdac.toml
 
 clean:

@@ -11,10 +11,11 @@ xloadp vdda outp load
 xloadn vdda outn load
 
 * switch gates at the drivers' levels, decoded from the swept code.
-* The sweep steps a quarter code and each gate moves over the middle half
-* of a code, so Newton never meets a whole gate swing at once: with whole-code
-* steps and abrupt gates 5 of the first 16 points fell back on gmin stepping,
-* about 180 iterations a point on average. At every whole code each gate sits fully at its level.
+* The sweep steps half a code and each gate moves over the middle half of a
+* code, so Newton meets half a gate swing a step, never a whole one: with
+* whole-code steps and abrupt gates 5 of the first 16 points fell back on
+* gmin stepping, about 180 iterations a point on average. At every whole code
+* each gate sits fully at its level.
 .func blend(x) {min(max(2 * (x - floor(x)) - 0.5, 0), 1)}
 .func unary(k, t) {k >= t ? 1 : 0}
 .func bit(k, w) {floor(k / w) - 2 * floor(k / (2 * w))}
@@ -63,13 +64,13 @@ xcore outp outn vbn vcn 0 gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn
 
 .control
 set num_threads=1
-dc vcode 0 255 0.25
-* every fourth point is a whole code
+dc vcode 0 255 0.5
+* every second point is a whole code
 let swept = v(outn) - v(outp)
 let vdiff = vector(256)
 let index = 0
 while index < 256
-  let vdiff[index] = swept[4 * index]
+  let vdiff[index] = swept[2 * index]
   let index = index + 1
 end
 let lsb = (vdiff[255] - vdiff[0]) / 255

@@ -202,3 +202,74 @@ named in each case. Each case is fixed at its cause.
        named by function; their netlists were compared device by device with
        the ones before the redraw (bias after its redesign).
      - make netlists.
+
+Model and macro review
+----------------------
+
+The landed macro was read again with the model's record, its planted faults
+and the CI run on commit 11bdad8 in hand. Cases M6 and M7 were met while
+mending M1 and M2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - serious
+     - The harness averaged each sample from one falling edge to the next,
+       while the output moves 0.5 ns after it, so every sample mixed two
+       codes. Ideal elements read 51.15 dB at a 0.6 ns delay and 53.08 dB at
+       2.5 ns against the quantiser's 49.92 dB, and a common delay moved the
+       model's SNDR.
+     - Each sample is the mean over the period that holds its code, from
+       the falling edge plus the model's output delay.
+     - tests/test_model.py: every sample holds its code at delays of 0, 0.6
+       and 2.5 ns, a 0.1 ns time constant costs under 0.2 dB, known glitch
+       areas, a shifted delay leaves the record; the sndr row in CI.
+   * - M2
+     - serious
+     - The model moved every element after its rising delay, and the
+       full-scale fall gave only a glitch. A driver whose elements fall
+       0.37 ns late read 49.99 dB at tt, as a sound one does.
+     - Rising and falling delay and time constant for each element.
+     - test with known rising and falling delays; the planted fault
+       driver_buffer_default on the sndr row.
+   * - M3
+     - moderate
+     - No planted circuit fault moved a figure of the model.
+     - The qb buffer's PMOS left at the symbol's default width, which the
+       sndr row catches at ss_cold and tt.
+     - [[fault]] driver_buffer_default in CI.
+   * - M4
+     - moderate
+     - CI took 55 minutes against its 30-minute aim, and the pending list
+       no longer said so.
+     - pytest across the cores, the hold bench and both configurations side
+       by side, static sweeps in half codes.
+     - Measured CI time; ci_under_30_minutes stays listed while it is over.
+   * - M5
+     - minor
+     - The switch pair, one of the four analog blocks, was two device lines
+       typed out by the core's script, not a leaf schematic.
+     - schematic/switch.sch, its width from the cell's unit count, placed
+       once a cell.
+     - LVS of the drawn core in signoff/core.toml.
+   * - M6
+     - moderate
+     - With the window at the output's delay, the noise, drawn at the
+       falling edge, would have been averaged over two draws, and a wait
+       that the delay lengthened moved the noise sequence by one draw.
+     - Noise drawn at the output's delay; the codes run without a break.
+     - a shifted delay leaves the record, noise included.
+   * - M7
+     - moderate
+     - The static transfer's fourth period ended after quicker elements had
+       started on the next code: 0.0099 LSB of disagreement at tt, 0.57 LSB
+       with binary elements 0.2 ns quick.
+     - The third of four periods is read.
+     - test with quicker binary elements.

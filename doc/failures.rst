@@ -494,10 +494,52 @@ Operating points of the static deck
    point (15 s in all with R2 a tenth of its length), and the step deck
    runs at reltol 1e-3, as the whole-circuit decks do.
 
+Record that averaged across two codes
+   The harness took each sample as the mean output from one falling clock
+   edge to the next, while the output moves 0.5 ns after that edge. Every
+   sample then held a tenth of the code before it, a two-tap low-pass that
+   removed part of the quantisation noise: ideal elements read 51.15 dB at a
+   0.6 ns delay and 53.08 dB at 2.5 ns against the quantiser's 49.92 dB, and
+   the model bench read 50.70 dB at tt sample 1 of the CI run on commit
+   11bdad8. Each sample is now the mean over the period that holds its code,
+   from the falling edge plus the output's delay (the units' mean element
+   delay), so a common delay only shifts the record. The same run at tt
+   reads 49.69 to 49.91 dB on commit f513040.
+
+Noise drawn against the window
+   The noise was drawn on the falling edge, so with the window moved by the
+   output's delay each sample would have averaged two draws, 0.9 and 0.1 of
+   the period at a 0.5 ns delay, which keeps 0.82 of the noise power. It is
+   now drawn at the edge plus the output's delay. The harness
+   also waited for the static transfer's last window before the tones,
+   a wait that the output's delay lengthened by a period at 3 ns, which
+   moved the whole noise sequence by one draw. The codes now run on without
+   a break and the files are written at the end.
+
+Static transfer read across the next code
+   With the window at the output's delay, the fourth period of each static
+   code ended after the binary elements, 0.03 ns quicker than the units,
+   had started on the next code, and the static agreement went from 0.0001
+   to 0.0099 LSB at tt. The third of four periods is read instead.
+
+Falling delay dropped by the model
+   The step deck's full-scale fall gave each element its falling glitch and
+   nothing else, and the model moved every element after its rising delay
+   and time constant, measured against the fall's own fitted delay. A
+   driver whose elements fall 0.37 ns later than they rise (M27 at
+   0.15 um) read 49.99 dB at tt, as a sound one does. Each element now has
+   a rising and a falling delay and time constant, the falling ones from
+   the full-scale fall, and the same circuit reads 43.45 dB at tt.
+
+Glitch entries shared one array
+   The ideal parameter set gave glitch_rise and glitch_fall the same numpy
+   array, so a test that set one set both. The known-glitch test found it.
+   Each entry has its own array.
+
 Planted fault for the model
-   No slip in a circuit was found that a model row catches. Each was run
-   by hand through the model bench (and where named, another bench) at
-   one corner without mismatch:
+   Slips in the bias, clock buffer or drivers first left the model's rows
+   met. Each was run by hand through the model bench (and where named,
+   another bench) at one corner without mismatch, on the first record:
 
    - R2 typed 0.95 um instead of 9.5 um: the reference unit M7 leaves
      saturation (Vds 110 mV against 215 mV) and the full scale reads
@@ -517,8 +559,23 @@ Planted fault for the model
    - M33 at the minimum width, 0.15 um: SNDR 45.73 dB at tt and 45.12 dB
      at ss_cold, settling 2.17 ns at ss_cold.
 
-   A slip in the bias, clock buffer or drivers scales or delays every
-   element alike, which neither the SNDR, with 5.9 dB of margin, nor the
-   static agreement sees; slips that touch one element live in the core,
-   which is drawn, where they are layout faults. The item stays in
-   signoff/pending.
+   Those readings carried the two-code record above. On the repaired record
+   (commit 17e28d3), at the three corners:
+
+   - M33 left at the symbol's default, 0.15 um: 45.16 dB at worst over the
+     12 mismatch samples (ff_hot sample 4), not caught.
+   - The always-on pass gate's PMOS M30 at the default: 49.97 to 50.00 dB.
+   - The gate of M35, the PMOS half of the gp pull-down, on gp_drive
+     instead of gn_drive: 49.01 dB at tt, with the fall 0.24 ns later than
+     the rise, which that model still dropped; not run again.
+   - The vlow capacitor C1 typed 5.8 um square instead of 58 um: 49.98 to
+     50.00 dB, because the clamp alone holds vlow.
+
+   With the falling delay in the model (commit f513040), at the three
+   corners: M33 at the default reads 43.28 dB at ss_cold and 49.50 dB at
+   tt, the qb buffer's NMOS M28 at the default 44.72, 47.65 and 48.66 dB,
+   and its PMOS M27 at the default 39.68, 43.45 and 45.34 dB at ss_cold,
+   tt and ff_hot. M27 is planted (driver_buffer_default): with mismatch it
+   reads 39.32 to 39.85 dB at ss_cold and 43.06 to 43.81 dB at tt, while
+   the settle bench at ss_cold reads 1.71 ns against 2.5 ns with it, since
+   the fall is late, not slow.

@@ -129,16 +129,17 @@ layout/plot.py's plot of the same GDS.
 ## Building and testing
 
 The project needs ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout with
-its Python module, Verilator, Icarus Verilog, Yosys, Python 3 with numpy and
-pytest, matplotlib for the datasheet's curves (doc/curves.py, not run in CI), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2
+its Python module, Verilator, Icarus Verilog, Yosys, Python 3 with numpy,
+pytest and pytest-xdist, matplotlib for the datasheet's curves (doc/curves.py, not run in CI), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2
 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. `make`
 netlists the xschem leaf cells, types out the core's
 schematic, draws the core with Magic (layout/core.tcl), builds ctrl for
 ngspice and synthesises it onto the kit's standard cells. `make test` runs
-the pytest tests, the project's own check of two layout rules on the core
-(layout/rules.py: latch-up tie distance LU.b and wide-metal spacing), the hold
+five jobs side by side, each printing its output when it ends: the pytest
+tests across the cores, the project's own check of two layout rules on the
+core (layout/rules.py: latch-up tie distance LU.b and wide-metal spacing), the hold
 bench at every corner (no row of the specification uses it, so signoff run
-leaves it out, and its deck fails the run when mid-scale is not held), then
+leaves it out, and its deck fails the run when mid-scale is not held),
 `signoff run signoff/core.toml`, which checks the drawn core's DRC and LVS,
 extracts it and simulates its settling on the extraction, and
 `signoff run signoff/iritxdac.toml`, which simulates every bench at the
@@ -157,9 +158,11 @@ SystemVerilog module, with ctrl inside. The bench model (model/bench.py)
 simulates the bias, clock buffer, drivers and extracted core at each corner
 and mismatch sample: a static deck (the 256-code sweep, output conductance,
 vdda ripple gain, .noise and the bias's wake-up) and a step deck through
-the drivers (delay, time constant and glitch of each element). It writes the
+the drivers (rising and falling delay and time constant, and glitch, of each
+element). It writes the
 model's parameters, runs the model in its Verilator harness (`make model`),
-and prints the model's SNDR on a 4096-sample tone of 199 cycles, its
+and prints the model's SNDR on a 4096-sample tone of 199 cycles, each
+sample the mean output over the period that holds its code, its
 two-tone IMD3, and its largest static difference from the same run's
 transistor sweep. The element currents come from 20 of the 256 codes, so
 the other codes test the model. The model's noise is an estimate from
