@@ -212,12 +212,20 @@ vddd and vss (V) are reals; outp and outn are the pin voltages across the
 falling edge, and for each side the sum
 
    I = s(t) x (iref / 100 uA) x sum of the element currents steered to
-   that side, each moving with its delay and time constant after its clock
-   edge, plus its glitch area, plus the ripple gain times the change of
-   vdda, plus the noise,
+   that side, each moving with its rising or falling delay and time
+   constant after its clock edge, plus its glitch area, plus the ripple
+   gain times the change of vdda, plus the noise,
 
 resolved against the load through the side's output conductance, which
 grows with the units on that side. s(t) is the bias's wake-up envelope
 after en. Its parameters are read at time zero from model_parameters.txt,
 which the model bench writes at each corner and mismatch sample, and it runs
 in Verilator (make model builds the bench's harness) or in Icarus.
+
+The output delay of the model is the units' mean element delay over both
+directions, on its 10 ps output grid (0.54 ns at tt). A sample of the
+output is the mean over the period that holds its code, from a falling edge
+plus that delay to the next, so settling, glitches and the skew between
+elements count against the sample, and a delay common to every element
+only shifts the record. The noise is drawn once a period at the same
+moment.

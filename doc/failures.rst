@@ -442,6 +442,14 @@ Slow cell-level run
    12.7 minutes; a 50 ps step with a 500 ps maximum gives the same edge
    times to 1 ps in 3.75 minutes.
 
+Flow under a parallel make
+   Once make test ran its jobs side by side (make -j5), the flow bench's
+   make inherited the job server through MAKEFLAGS and ran the flow's own
+   steps in parallel, and one floorplan step missed 2_1_floorplan.sdc,
+   which another was still writing (CI run on commit 673d746). flow/ctrl.sh
+   now calls the flow's make without the caller's MAKEFLAGS; under make -j5
+   the old script failed the same way and the new one passes.
+
 Model
 -----
 

@@ -21,7 +21,10 @@ logs=$work/logs/ihp-sg13g2/ctrl/base
 reports=$work/reports/ihp-sg13g2/ctrl/base
 
 # synthesis to the final timing report
-# The flow's GDS, DRC and LVS targets are not run.
+# The flow's GDS, DRC and LVS targets are not run. The flow's make must not
+# join the job server of a make that called this script (make -j test): its
+# floorplan steps then race and one misses a file that another writes.
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
     "$logs/6_report.log" > "$work/flow.log" 2>&1 \
     || { tail -n 30 "$work/flow.log" >&2; fail "a flow step failed, see $work/flow.log"; }
