@@ -140,8 +140,8 @@ Figures
 
 .. include:: figures.rst
 
-Both configurations ended SIGNOFF PASS in that run. The run took 55.0 minutes
-on 8 cores and 226.4 CPU minutes in its benches (Measured CI time).
+Both configurations ended SIGNOFF PASS in that run. The run took 43.2 minutes
+on 8 cores and 192.1 CPU minutes in its benches (Measured CI time).
 
 The transistor rows simulate the extracted core (capacitance only) with
 the bias, clock buffer and drivers as schematics, and ctrl through d_cosim
@@ -159,7 +159,9 @@ the 64 bins. measure/spectrum.py reads 51.35 dB on the ideal quantiser's
 49.71 dB (both in tests/test_spectrum.py), and it read 51.30 dB on the
 circuit's samples at tt in the run above. The short-record figure is to be
 compared with those 51.35 dB, not with a 4096-sample record's. The model's
-4096-sample tone carries the SNDR row.
+4096-sample tone carries the SNDR row: it read 49.46 to 49.93 dB over the
+mismatch samples of the three corners in the run above, where an ideal
+8-bit quantiser reads 49.92 dB on the same 199 cycles.
 
 The model's output noise is an estimate: ngspice has no periodic noise
 analysis and its devices are silent in a transient, so the model adds white
@@ -176,7 +178,8 @@ Curves
 ------
 
 Each plot was made by doc/curves.py (layout/plot.py for the core) from the
-results of the CI run of 2026-12-25 on commit 11bdad8, and names that run.
+results of the CI run of 2026-12-26 on commit c69106c, and the curves name
+that run. The core's GDS has not changed since commit f9c1145.
 
 .. figure:: dnl_inl.png
 

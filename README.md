@@ -49,19 +49,30 @@ slowly to vlow, so both switches of a pair are never off together.
 
 ## Results
 
-Figures of `signoff run` in the CI run of 2026-12-25 on commit 11bdad8
-(`.ci/run` on a clean clone, 55.0 minutes on 8 cores, 226.4 CPU minutes in
+Figures of `signoff run` in the CI run of 2026-12-26 on commit c69106c
+(`.ci/run` on a clean clone, 43.2 minutes on 8 cores, 192.1 CPU minutes in
 the benches; Measured CI time), copied from that run's spec/table.md. Both
 configurations ended SIGNOFF PASS. The core's (signoff/core.toml): DRC
 clean, LVS matched, settling 1.1748 ns at worst (ss_cold) on the extraction,
 and the planted layout fault caught. The macro's: every row met at every
 corner and mismatch sample, the planted bias fault caught by the full-scale
-ripple row, and the planted logic fault caught by the self-checking bench. signoff/pending still lists the project's own open items: a planted
-circuit fault that a model row catches, which five recorded slips did not
-give (Design failures, Planted fault for the model), the drivers in the
-static sweep (dnl_drivers), and two budgets of the architecture (vlow_bump,
-idle_budget). [doc/datasheet.rst](doc/datasheet.rst) states the macro's figures and curves from
+ripple row, the planted driver fault (the qb buffer's PMOS at the symbol's
+default width) caught by the model's SNDR row, and the planted logic fault
+caught by the self-checking bench. signoff/pending still lists the
+project's own open items: the drivers in the static sweep (dnl_drivers),
+two budgets of the architecture (vlow_bump, idle_budget), the CI time over
+its 30-minute aim (ci_under_30_minutes), and the drawn driver and clock
+buffer with their own settling rows (driver_layout, clkbuf_layout).
+[doc/datasheet.rst](doc/datasheet.rst) states the macro's figures and curves from
 the same run.
+
+The model's SNDR reads 49.46 to 49.93 dB over the 12 mismatch samples of
+the three corners, against 49.92 dB for an ideal 8-bit quantiser on the
+same 4096 samples of 199 cycles. Each sample is the mean output over the
+period that holds its code, from the falling edge plus the model's output
+delay, so a delay common to every element only shifts the record
+(tests/test_model.py). The model's noise, an estimate from .noise, is
+155 nA rms at tt against 2.26 uA of quantisation noise.
 
 Every row that simulates the core uses its extraction (capacitance only);
 the bias, drivers and clock buffer are schematics, and ctrl runs through
@@ -84,7 +95,7 @@ adds its element currents almost exactly.
 | from enable to the differential output within 0.5 LSB of mid-scale and ready high, whichever is later | at most 200 | 164.71 | ns | ss_cold | 164.68 | 164.71 | met on the schematic | extracted core, other blocks schematic |
 | vdda current while disabled, reference input off | at most 5 | 2.7614 | uA | ff_hot | 2.7614 | 2.7614 | met on the schematic | extracted core, other blocks schematic |
 | both supplies, full-scale tone near 10 MHz, logic included as transistors | at most 7 | 4.1886 | mW | tt | 4.1886 | 4.1886 | met on the schematic | extracted core, other blocks schematic |
-| model, coherent tone near 10 MHz, 4096 samples; parameters from the same corner and mismatch sample | at least 45 | 50.593 | dB | ff_hot sample 1 | 50.593 | 51.293 | met on the schematic | model, parameters from the extracted core and schematic blocks |
+| model, coherent tone near 10 MHz, 4096 samples; parameters from the same corner and mismatch sample | at least 45 | 49.457 | dB | ss_cold sample 4 | 49.457 | 49.925 | met on the schematic | model, parameters from the extracted core and schematic blocks |
 | largest difference between the model's and the transistors' static transfer over 256 codes | at most 0.15 | 0.0001 | LSB | tt sample 1 | 0.0001 | 0.0001 | met on the schematic | model against the same run's transistor sweep |
 | whole circuit, logic through d_cosim, coherent tone near 10 MHz, short record | at least 45 | 51.301 | dB | tt | 51.301 | 51.301 | met on the schematic | extracted core, other blocks schematic |
 | whole circuit from enable: full-scale steps and every segment boundary, each settled sample against the ideal line | at most 0.5 | 0.028714 | LSB | ff_hot | 0.018685 | 0.028714 | met on the schematic | extracted core, other blocks schematic |
@@ -94,7 +105,7 @@ adds its element currents almost exactly.
 | worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1253 | ns | tt | 0.1253 | 0.1253 | met | logic: routed standard cells |
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | logic: routed standard cells |
 | ripple at 100 MHz, worse of mid-scale and full scale; extracted core | at least 30 | 52.742 | dB | ss_cold | 52.742 | 60.433 | met on the schematic (stretch) | extracted core, other blocks schematic |
-| model, two tones near 10 MHz | at most -50 | -70.77 | dBc | ss_cold | -70.84 | -70.77 | met on the schematic (stretch) | model, parameters from the extracted core and schematic blocks |
+| model, two tones near 10 MHz | at most -50 | -70.76 | dBc | ss_cold | -70.86 | -70.76 | met on the schematic (stretch) | model, parameters from the extracted core and schematic blocks |
 
 ## Layout
 
