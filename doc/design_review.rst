@@ -223,9 +223,9 @@ mending M1 and M2.
      - serious
      - The harness averaged each sample from one falling edge to the next,
        while the output moves 0.5 ns after it, so every sample mixed two
-       codes. Ideal elements read 51.15 dB at a 0.6 ns delay and 53.08 dB at
-       2.5 ns against the quantiser's 49.92 dB, and a common delay moved the
-       model's SNDR.
+       codes. Ideal elements with a 0.1 ns time constant read 51.15 dB at a
+       0.6 ns delay and 53.08 dB at 2.5 ns against the quantiser's 49.92 dB,
+       and a common delay moved the model's SNDR.
      - Each sample is the mean over the period that holds its code, from
        the falling edge plus the model's output delay.
      - tests/test_model.py: every sample holds its code at delays of 0, 0.6

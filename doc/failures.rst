@@ -506,13 +506,14 @@ Record that averaged across two codes
    The harness took each sample as the mean output from one falling clock
    edge to the next, while the output moves 0.5 ns after that edge. Every
    sample then held a tenth of the code before it, a two-tap low-pass that
-   removed part of the quantisation noise: ideal elements read 51.15 dB at a
-   0.6 ns delay and 53.08 dB at 2.5 ns against the quantiser's 49.92 dB, and
-   the model bench read 50.70 dB at tt sample 1 of the CI run on commit
-   11bdad8. Each sample is now the mean over the period that holds its code,
-   from the falling edge plus the output's delay (the units' mean element
-   delay), so a common delay only shifts the record. The same run at tt
-   reads 49.69 to 49.91 dB on commit f513040.
+   removed part of the quantisation noise: ideal elements with a 0.1 ns
+   time constant read 51.15 dB at a 0.6 ns delay and 53.08 dB at 2.5 ns
+   against the quantiser's 49.92 dB, and the model bench read 50.70 dB at
+   tt sample 1 (a run at tt on commit d00c6a7). Each sample is now the mean
+   over the period that holds its code, from the falling edge plus the
+   output's delay (the units' mean element delay), so a common delay only
+   shifts the record. The same run at tt reads 49.69 to 49.91 dB on commit
+   f513040.
 
 Noise drawn against the window
    The noise was drawn on the falling edge, so with the window moved by the

@@ -73,8 +73,9 @@ def test_ideal_elements_give_the_quantiser_sndr(ideal):
     assert sndr(tone) == pytest.approx(quantiser_sndr(), abs=0.05)
 
 
-# A sample that straddled two codes would read above the quantiser: 51.15 dB
-# at 0.6 ns and 53.08 dB at 2.5 ns with a window from one falling edge to the next.
+# A sample that straddled two codes would read above the quantiser: with a
+# window from one falling edge to the next and a 0.1 ns time constant,
+# 51.15 dB at 0.6 ns and 53.08 dB at 2.5 ns.
 @pytest.mark.parametrize("delay", [0.0, 0.6, 2.5])
 def test_each_sample_holds_its_own_code(tmp_path, delay):
     _, tone = run(tmp_path, ideal_parameters(delay=delay))
