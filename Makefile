@@ -64,12 +64,16 @@ build/model/Vharness: $(MODEL_SOURCES) | build
 		|| { tail -n 30 build/model.log; false; }
 
 # layout
-layout: build/layout/core.gds
+# Each script writes its own folder of Magic cells under build/layout, so the
+# three can run side by side.
+LAYOUTS := core driver clkbuf
 
-build/layout/core.gds: layout/core.tcl | build
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl | build
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1
-	test -s $@ || { tail -n 20 build/layout.log; false; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout_$*.log 2>&1
+	test -s $@ || { tail -n 20 build/layout_$*.log; false; }
 
 doc/core_layout.png: build/layout/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
@@ -92,7 +96,7 @@ pytest: all
 	$(PYTHON) -m pytest -q -n auto tests
 
 rules: all
-	$(PYTHON_EXE) layout/rules.py build/layout/core.gds
+	for name in $(LAYOUTS); do $(PYTHON_EXE) layout/rules.py build/layout/$$name.gds || exit 1; done
 
 signoff-core: all
 	signoff run signoff/core.toml

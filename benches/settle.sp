@@ -1,9 +1,13 @@
 iritxdac full-scale settling
 
-* the blocks around the core, for configurations that list the core alone
+* every block as a schematic; signoff drops the copies of the cells that a
+* configuration lists
 .include $ROOT/build/bias.spice
 .include $ROOT/build/clkbuf.spice
 .include $ROOT/build/driver.spice
+.include $ROOT/netlist/core.spice
+.include $ROOT/build/unit.spice
+.include $ROOT/build/switch.spice
 
 .param vddd=1.2
 .csparam threshold={vddd/2}

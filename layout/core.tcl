@@ -1,5 +1,5 @@
 drc off
-set build [file normalize build/layout]
+set build [file normalize build/layout/core]
 file mkdir $build
 
 # array pitch (um)
@@ -378,5 +378,5 @@ select top cell
 cellname delete "(UNNAMED)"
 cd $build
 writeall force
-gds write core.gds
+gds write [file join .. core.gds]
 quit -noprompt
