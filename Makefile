@@ -8,8 +8,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := bias unit switch driver clkbuf
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists logic model flow stimulus layout hold test pytest rules signoff-core signoff-macro clean
-all: netlists netlist/core.spice logic model stimulus layout
+.PHONY: all netlists logic model flow stimulus layout hold test pytest rules signoff-core signoff-driver signoff-clkbuf signoff-macro clean
+all: netlists netlist/core.spice logic model stimulus layout build/wires.spice
 
 # leaf cells
 netlists: $(NETLISTS)
@@ -75,6 +75,10 @@ build/layout/%.gds: layout/%.tcl | build
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout_$*.log 2>&1
 	test -s $@ || { tail -n 20 build/layout_$*.log; false; }
 
+# top-level wire loads from the floorplan, for every deck that holds the drivers
+build/wires.spice: layout/floorplan.py $(LAYOUTS:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/floorplan.py $(LAYOUTS:%=build/layout/%.gds) > $@.tmp && mv $@.tmp $@
+
 doc/core_layout.png: build/layout/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
@@ -87,10 +91,10 @@ build:
 hold: all
 	signoff sim signoff/iritxdac.toml hold --corner tt,ss_cold,ff_hot --out build/hold
 
-# The tests, the rule check, the hold bench and the two configurations run
+# The tests, the rule check, the hold bench and the four configurations run
 # side by side, each target's output printed whole when it ends.
 test: all
-	$(MAKE) --output-sync=target -j5 pytest rules hold signoff-core signoff-macro
+	$(MAKE) --output-sync=target -j7 pytest rules hold signoff-core signoff-driver signoff-clkbuf signoff-macro
 
 pytest: all
 	$(PYTHON) -m pytest -q -n auto tests
@@ -100,6 +104,12 @@ rules: all
 
 signoff-core: all
 	signoff run signoff/core.toml
+
+signoff-driver: all
+	signoff run signoff/driver.toml
+
+signoff-clkbuf: all
+	signoff run signoff/clkbuf.toml
 
 signoff-macro: all
 	signoff run signoff/iritxdac.toml

@@ -1,6 +1,7 @@
 iritxdac function: whole circuit from enable, full-scale steps and segment boundaries
 .include $ROOT/benches/fixture.spice
 .include $ROOT/netlist/iritxdac.spice
+.include $ROOT/build/wires.spice
 .include $ROOT/netlist/ctrl_cosim.spice
 .include $ROOT/build/stimulus/function.spice
 .param enable={vddd}

@@ -1,6 +1,7 @@
 iritxdac hold: enable raised with the clock stopped and the latches at full scale
 .include $ROOT/benches/fixture.spice
 .include $ROOT/netlist/iritxdac.spice
+.include $ROOT/build/wires.spice
 .include $ROOT/netlist/ctrl_cosim.spice
 .include $ROOT/build/stimulus/hold.spice
 .param enable={vddd}

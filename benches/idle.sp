@@ -1,6 +1,7 @@
 iritxdac idle: whole circuit disabled, reference off
 .include $ROOT/benches/fixture.spice
 .include $ROOT/netlist/iritxdac.spice
+.include $ROOT/build/wires.spice
 .include $ROOT/netlist/ctrl_cosim.spice
 .include $ROOT/build/stimulus/wake.spice
 .param enable=0

@@ -1,6 +1,7 @@
 iritxdac power: whole circuit with ctrl as standard cells, full-scale 10 MHz tone
 .include $ROOT/benches/fixture.spice
 .include $ROOT/netlist/iritxdac.spice
+.include $ROOT/build/wires.spice
 .include $ROOT/build/ctrl_cells.spice
 .include $ROOT/build/stimulus/power.spice
 .param enable={vddd}

@@ -8,9 +8,11 @@ iritxdac full-scale settling
 .include $ROOT/netlist/core.spice
 .include $ROOT/build/unit.spice
 .include $ROOT/build/switch.spice
+.include $ROOT/build/wires.spice
 
 .param vddd=1.2
 .csparam threshold={vddd/2}
+.csparam supply={vddd}
 
 * the default sparse solver takes about nine times as long on this deck
 .options klu
@@ -78,9 +80,8 @@ xcore outp outn vbn vcn 0
 + gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9
 + gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 core
 
-* wire estimates, 19 driver cells on a 20 um pitch
-cw_clk_l clk_l 0 80f
-cw_vlow vlow 0 80f
+* top-level wires, estimated from the floorplan
+xwires 0 clk_l vlow gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 wires rails={driver_rails}
 
 * loads
 xloadp vdda outp 0 rppd w=20e-6 l=3.58e-6 b=0 m=1
@@ -88,7 +89,7 @@ xloadn vdda outn 0 rppd w=20e-6 l=3.58e-6 b=0 m=1
 cmixp outp 0 0.5p
 cmixn outn 0 0.5p
 
-.save v(outp) v(outn) v(clk_l) v(vlow)
+.save v(outp) v(outn) v(clk_l) v(vlow) v(gp0) v(gn0)
 
 .control
 tran 5p 64n 0 20p
@@ -138,8 +139,42 @@ let vlow_recovery_ns = ((recovery1 gt recovery2) * recovery1 + (recovery1 le rec
 let vlow_mv = vlow_end * 1e3
 let lsb_mv = lsb * 1e3
 
+* gate edges of cell 0, at the row's far end from the clock buffer: gp0
+* rises and gn0 falls on the step up, and the other way on the step down;
+* the crossing is the gate voltage where they meet, as a fraction of the
+* swing above vlow, and edges run from 10 % to 90 % of that swing
+let gap = v(gp0) - v(gn0)
+meas tran crossed1 when gap=0 rise=1 td=$&capture1
+meas tran crossed2 when gap=0 fall=1 td=$&capture2
+meas tran gate_cross1 find v(gp0) at=$&crossed1
+meas tran gate_cross2 find v(gp0) at=$&crossed2
+let swing1 = $&supply - vlow_before1
+let swing2 = $&supply - vlow_before2
+let crossing_up = (gate_cross1 - vlow_before1) / swing1
+let crossing_down = (gate_cross2 - vlow_before2) / swing2
+let crossing_delay_up_ps = (crossed1 - capture1) * 1e12
+let crossing_delay_down_ps = (crossed2 - capture2) * 1e12
+let low1 = vlow_before1 + 0.1 * swing1
+let high1 = vlow_before1 + 0.9 * swing1
+let low2 = vlow_before2 + 0.1 * swing2
+let high2 = vlow_before2 + 0.9 * swing2
+meas tran up_rise_start when v(gp0)=$&low1 rise=1 td=$&capture1
+meas tran up_rise_end when v(gp0)=$&high1 rise=1 td=$&capture1
+meas tran up_fall_start when v(gn0)=$&high1 fall=1 td=$&capture1
+meas tran up_fall_end when v(gn0)=$&low1 fall=1 td=$&capture1
+meas tran down_rise_start when v(gn0)=$&low2 rise=1 td=$&capture2
+meas tran down_rise_end when v(gn0)=$&high2 rise=1 td=$&capture2
+meas tran down_fall_start when v(gp0)=$&high2 fall=1 td=$&capture2
+meas tran down_fall_end when v(gp0)=$&low2 fall=1 td=$&capture2
+let gate_rise_up_ps = (up_rise_end - up_rise_start) * 1e12
+let gate_fall_up_ps = (up_fall_end - up_fall_start) * 1e12
+let gate_rise_down_ps = (down_rise_end - down_rise_start) * 1e12
+let gate_fall_down_ps = (down_fall_end - down_fall_start) * 1e12
+
 print lsb_mv rise_ns fall_ns time_ns
 print vlow_mv vlow_bump_mv vlow_recovery_ns
+print crossing_up crossing_down crossing_delay_up_ps crossing_delay_down_ps
+print gate_rise_up_ps gate_fall_up_ps gate_rise_down_ps gate_fall_down_ps
 
 * waveforms for the datasheet
 set wr_singlescale

@@ -1,6 +1,7 @@
 iritxdac tone: whole circuit, 7 cycles in 128 samples at 200 MS/s
 .include $ROOT/benches/fixture.spice
 .include $ROOT/netlist/iritxdac.spice
+.include $ROOT/build/wires.spice
 .include $ROOT/netlist/ctrl_cosim.spice
 .include $ROOT/build/stimulus/tone.spice
 .param enable={vddd}

@@ -1,4 +1,4 @@
-"""Plots the built core GDS (build/layout/core.gds) to a PNG for the documentation."""
+"""Plots a built GDS (by default the core's) to a PNG for the documentation."""
 
 import argparse
 
@@ -7,6 +7,7 @@ import klayout.lay as lay
 
 # kit layer, colour and KLayout stipple (0 solid, 1 outline only), from the bottom up
 LAYERS = [
+    ((31, 0), "#f0e0f0", 0),  # NWell
     ((1, 0), "#8fd08f", 0),  # Activ
     ((14, 0), "#e0c040", 0),  # pSD
     ((5, 0), "#d04040", 0),  # GatPoly
@@ -15,6 +16,8 @@ LAYERS = [
     ((30, 0), "#20a0a0", 9),  # Metal3
     ((50, 0), "#e08020", 1),  # Metal4
     ((67, 0), "#606060", 1),  # Metal5
+    ((36, 0), "#c00000", 1),  # MIM
+    ((126, 0), "#303030", 1),  # TopMetal1
 ]
 
 

@@ -22,6 +22,8 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 
+LU_A_REACH = 20.0
+LU_A_STEP = 0.25
 LU_B_REACH = 20.0
 LU_B_STEP = 0.5
 OCTAGON = 1
@@ -110,6 +112,30 @@ def lu_b(layout, cell):
     return [Violation("LU.b", "Activ", polygon.bbox().to_dtype(layout.dbu)) for polygon in far.each()]
 
 
+def lu_a(layout, cell):
+    activ = region(layout, cell, "Activ")
+    if activ.is_empty():
+        raise RuleError(f"cell {cell.name} has no Activ, so LU.a cannot run")
+
+    # P+ in a well and the n+ ties of that well, a tie carrying a Cont under Metal1
+    wells = region(layout, cell, "NWell").merged()
+    psd = region(layout, cell, "pSD")
+    pplus = (activ & psd) & wells
+    nplus = (activ - psd - region(layout, cell, "nSD.block")) & wells
+    contacts = region(layout, cell, "Cont") & region(layout, cell, "Metal1")
+    ties = nplus.overlapping(contacts)
+
+    # Reach grows inside the well only, as the kit deck's enlarge inside NWell, in
+    # steps shorter than the well space so that it never jumps to another well.
+    reach = ties
+    step = to_dbu(layout, LU_A_STEP)
+    for _ in range(round(LU_A_REACH / LU_A_STEP)):
+        reach = reach.sized(step, step, OCTAGON) & wells
+
+    far = (pplus - reach).merged()
+    return [Violation("LU.a", "Activ", polygon.bbox().to_dtype(layout.dbu)) for polygon in far.each()]
+
+
 def wide_space(layout, cell):
     metals = {name: region(layout, cell, name) for name in METALS}
     metals = {name: shapes for name, shapes in metals.items() if not shapes.is_empty()}
@@ -151,23 +177,24 @@ def describe(violation):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check LU.b and the wide-metal spacing rules on a GDS.")
+    parser = argparse.ArgumentParser(description="Check LU.a, LU.b and the wide-metal spacing rules on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check, by default the single top cell")
     arguments = parser.parse_args(argv)
 
     try:
         layout, cell = load(arguments.gds, arguments.cell)
+        well_ties = lu_a(layout, cell)
         latchup = lu_b(layout, cell)
         spacing = wide_space(layout, cell)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 2
 
-    for violation in latchup + spacing:
+    for violation in well_ties + latchup + spacing:
         print(describe(violation))
-    print(f"lu_b = {len(latchup)}, wide_space = {len(spacing)}")
-    return 1 if latchup or spacing else 0
+    print(f"lu_a = {len(well_ties)}, lu_b = {len(latchup)}, wide_space = {len(spacing)}")
+    return 1 if well_ties or latchup or spacing else 0
 
 
 if __name__ == "__main__":

@@ -21,6 +21,7 @@ def front(header, netlist, root):
 .include {header}
 .include {netlist}
 .include {root}/benches/fixture.spice
+.include {root}/build/wires.spice
 
 * supplies
 vdda vdda 0 dc {{vdd}} ac 1
@@ -185,9 +186,8 @@ def step_deck(header, netlist, root):
     stop = falling_edge_ns(len(STEP_CODES) - 1) + PERIOD_NS + 0.1
     lines += [
         "",
-        "* wire estimates, 19 driver cells on a 20 um pitch",
-        "cw_clk_l clk_l 0 80f",
-        "cw_vlow vlow 0 80f",
+        "* top-level wires, estimated from the floorplan",
+        "xwires 0 clk_l vlow " + " ".join(f"gp{k} gn{k}" for k in range(ELEMENTS)) + " wires rails={driver_rails}",
         "",
         ".save i(vsensep) i(vsensen)",
         "",

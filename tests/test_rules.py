@@ -45,6 +45,11 @@ def latchup(shapes):
     return rules.lu_b(layout, layout.top_cell())
 
 
+def well_ties(shapes):
+    layout = draw(shapes)
+    return rules.lu_a(layout, layout.top_cell())
+
+
 def spacing(shapes):
     layout = draw(shapes)
     return rules.wide_space(layout, layout.top_cell())
@@ -90,6 +95,55 @@ def test_psd_activ_is_no_nplus():
     assert violations == []
 
 
+# LU.a
+
+WELL = [("NWell", (-1, -1, 40, 11))]
+WELL_TIE = [
+    ("Activ", (0, 0, 1, 10)),
+    ("Cont", (0.42, 4.92, 0.58, 5.08)),
+    ("Metal1", (0.3, 4.8, 0.7, 5.2)),
+]
+
+
+def pplus(far_edge, bottom=4.5):
+    # 3 um of P+ beside the well tie, its far edge the given distance from the tie
+    left = 1 + far_edge - 3
+    return [("Activ", (left, bottom, 1 + far_edge, bottom + 1)), ("pSD", (left - 0.2, bottom - 0.2, 1.2 + far_edge, bottom + 1.2))]
+
+
+def test_pplus_within_reach_of_its_well_tie_passes():
+    assert well_ties(WELL + WELL_TIE + pplus(19.9)) == []
+
+
+def test_pplus_out_of_reach_flags_only_the_far_part():
+    violations = well_ties(WELL + WELL_TIE + pplus(20.1))
+    assert boxes(violations) == [("LU.a", 21.0, 4.5, 21.1, 5.5)]
+
+
+def test_tie_of_another_well_counts_for_nothing():
+    # the P+ sits 5 um from the tie but in a well of its own, 0.7 um away
+    wells = [("NWell", (-1, -1, 2, 11)), ("NWell", (2.7, -1, 40, 11))]
+    violations = well_ties(wells + WELL_TIE + pplus(5))
+    assert boxes(violations) == [("LU.a", 3.0, 4.5, 6.0, 5.5)]
+
+
+def test_well_tie_without_contact_counts_for_nothing():
+    violations = well_ties(WELL + WELL_TIE[:1] + pplus(5))
+    assert boxes(violations) == [("LU.a", 3.0, 4.5, 6.0, 5.5)]
+
+
+def test_pplus_outside_a_well_is_exempt():
+    assert well_ties(WELL + WELL_TIE + pplus(60)) == []
+
+
+def test_reach_stays_inside_the_well():
+    # the P+ is 13 um from the tie straight across, over 30 um round the cut
+    shapes = WELL_TIE + pplus(13, bottom=1)
+    assert well_ties([("NWell", (-1, -1, 40, 20))] + shapes) == []
+    cut = [("NWell", (-1, -1, 6, 15)), ("NWell", (-1, 15, 40, 20)), ("NWell", (7, -1, 40, 15))]
+    assert boxes(well_ties(cut + shapes)) != []
+
+
 # wide-metal spacing
 
 def pair(layer, wide, gap, run, narrow=0.2, wide_length=None):
@@ -131,6 +185,7 @@ def test_inductor_lines_are_not_wide():
 
 def test_rule_values_match_the_kit():
     values = json.loads((KLAYOUT_TECH / "drc" / "rule_decks" / "sg13g2_tech_default.json").read_text())["drc_rules"]
+    assert values["LU_a"] == rules.LU_A_REACH
     assert values["LU_b"] == rules.LU_B_REACH
     kit = {"M1": "M1", "M2": "Mn", "M3": "Mn", "M4": "Mn", "M5": "Mn"}
     for rule, _, width, run, space in rules.WIDE_RULES:
@@ -153,16 +208,19 @@ def test_layer_numbers_match_the_kit():
 def test_clean_layout_exits_zero(tmp_path):
     result = run(save(tmp_path, TIE + [nplus(19.9)] + pair("Metal1", 0.4, 0.23, 2)))
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines()[-1] == "lu_b = 0, wide_space = 0"
+    assert result.stdout.splitlines()[-1] == "lu_a = 0, lu_b = 0, wide_space = 0"
 
 
 def test_violations_are_listed_and_counted(tmp_path):
-    result = run(save(tmp_path, TIE + [nplus(20.1)] + pair("Metal1", 0.4, 0.21, 2)))
+    well = [("NWell", (59, -1, 100, 11))] + [(layer, (x + 60, y1, x2 + 60, y2)) for layer, (x, y1, x2, y2) in WELL_TIE]
+    well += [(layer, (x + 60, y1, x2 + 60, y2)) for layer, (x, y1, x2, y2) in pplus(20.1)]
+    result = run(save(tmp_path, TIE + [nplus(20.1)] + pair("Metal1", 0.4, 0.21, 2) + well))
     lines = result.stdout.splitlines()
     assert result.returncode == 1
-    assert lines[0].split()[:2] == ["LU.b", "Activ"]
-    assert lines[1].split()[:2] == ["M1.e", "Metal1"]
-    assert lines[-1] == "lu_b = 1, wide_space = 1"
+    assert lines[0].split()[:2] == ["LU.a", "Activ"]
+    assert lines[1].split()[:2] == ["LU.b", "Activ"]
+    assert lines[2].split()[:2] == ["M1.e", "Metal1"]
+    assert lines[-1] == "lu_a = 1, lu_b = 1, wide_space = 1"
 
 
 def test_named_cell_among_several_tops(tmp_path):
