@@ -24,7 +24,19 @@ FRINGE = {"metal1": 39.585, "metal2": 34.798, "metal3": 31.352, "metal4": 29.083
 GATE_WIDTH = 0.3
 # clk_l and vlow from the clock buffer to the row's end on metal3
 JUMPER_LAYER = "metal3"
-RAIL_WIDTH = {"clk_l": 0.5, "vlow": 1.0}
+JUMPER_WIDTH = {"clk_l": 0.5, "vlow": 1.0}
+
+# Wiring of clk_l and vlow in one drawn driver, rail and branches with their
+# coupling, from its extraction (signoff extract on commit d7d1bd4). The rail
+# alone over the substrate would give under a fifth of it, so it stands in for
+# the row where the drivers are simulated as schematics.
+DRIVER_WIRING = {"clk_l": 4.63e-15, "vlow": 3.00e-15}
+
+
+# outline layers: Activ, GatPoly, NWell, Metal1 to 5, MIM and TopMetal1; the
+# implants are left out, because a tie strip at a cell's side writes its pSD
+# a little past the cell edge, where it merges with the neighbour's
+OUTLINE = [(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)]
 
 
 class FloorplanError(Exception):
@@ -56,7 +68,13 @@ def read_cell(path):
             if shape.is_text():
                 position = shape.text.trans.disp
                 pins.setdefault(shape.text.string, (position.x * layout.dbu, position.y * layout.dbu))
-    box = cell.dbbox()
+    box = db.DBox()
+    for number, datatype in OUTLINE:
+        index = layout.find_layer(number, datatype)
+        if index is not None:
+            box += cell.dbbox(index)
+    if box.empty():
+        raise FloorplanError(f"{path}: no drawn shapes")
     return {"box": (box.left, box.bottom, box.right, box.top), "pins": pins, "path": path}
 
 
@@ -99,8 +117,8 @@ def plan(core, driver, clkbuf):
         x_from, y_from = pin(clkbuf, net)
         _, y_to = pin(driver, net)
         length = abs(clkbuf_x + x_from - row_right) + abs(clkbuf_y + y_from - (row_bottom - driver_bottom + y_to))
-        per_um = farads_per_um(JUMPER_LAYER, RAIL_WIDTH[net])
-        jumpers.append((net, length, length * per_um, CELLS * PITCH, CELLS * PITCH * per_um))
+        capacitance = length * farads_per_um(JUMPER_LAYER, JUMPER_WIDTH[net])
+        jumpers.append((net, length, capacitance, CELLS * PITCH, CELLS * DRIVER_WIRING[net]))
     return {"row": (row_left, row_bottom, row_right), "clkbuf_left": clkbuf_left, "lines": lines, "jumpers": jumpers}
 
 
@@ -112,7 +130,7 @@ def netlist(floorplan):
         ".subckt wires vss clk_l vlow " + " ".join(f"gp{cell} gn{cell}" for cell in range(CELLS)) + " rails=0",
     ]
     for net, length, capacitance, rail, rail_capacitance in floorplan["jumpers"]:
-        out.append(f"* {net}: {length:.1f} um from the clock buffer, {rail:.1f} um along the row")
+        out.append(f"* {net}: {length:.1f} um from the clock buffer, {rail:.1f} um along the row in the drivers")
         out.append(f"cjump_{net} {net} vss {capacitance * 1e15:.3f}f")
         out.append(f"crail_{net} {net} vss {{rails * {rail_capacitance * 1e15:.3f}f}}")
     out.append("* gate lines, channel and jog")
