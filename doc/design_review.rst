@@ -273,3 +273,54 @@ mending M1 and M2.
        with binary elements 0.2 ns quick.
      - The third of four periods is read.
      - test with quicker binary elements.
+
+Drawn driver and clock buffer review
+------------------------------------
+
+The drawn driver and clock buffer, their floorplan and the benches around
+them were read again with the leaves' extractions and a settle run at tt
+on each configuration in hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - serious
+     - The planted driver fault narrowed M27 in the schematic alone. With
+       the drawn driver in the macro, LVS in the macro's extraction failed
+       on it, which is a crash and no catch, so no planted fault moved a
+       figure of the model.
+     - The fault narrows M27 in the schematic and the layout alike, and
+       LVS matches.
+     - [[fault]] driver_buffer_default in CI; extraction of the patched
+       driver by hand.
+   * - L2
+     - moderate
+     - Configurations that simulate the drivers as schematics would have
+       lost clk_l's and vlow's wiring along the row (88 fF and 57 fF), so
+       the clock buffer's own settling row would have been judged on a
+       lighter load than the macro's.
+     - The top-level wires carry that wiring, taken from the drawn
+       driver's extraction, wherever the drivers are schematics
+       (netlist/drivers_schematic.spice).
+     - settle bench of signoff/clkbuf.toml and signoff/core.toml.
+   * - L3
+     - minor
+     - The gate lines differ in length by the jog to each pair (4.3 to
+       16.4 um), which could skew the cells' edges.
+     - None needed. They add 0.26 to 0.97 fF to a unary switch gate of
+       about 60 fF, under 2 %.
+     - build/wires.spice; the model's per-element delays in the step deck.
+   * - L4
+     - minor
+     - The driver's GDS is 8.66 um wide on its 8.6 um pitch, because its
+       tie strips write pSD 0.03 um past each side.
+     - The implant merges with the neighbour's; the floorplan takes the
+       outline without implants.
+     - three abutted copies DRC clean (hand run); tests/test_floorplan.py.

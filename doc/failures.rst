@@ -259,6 +259,35 @@ vlow bump over budget
    33 and 95 mV, recovered in 3.1, 3.8 and 2.5 ns, with settling at 1.16,
    1.17 and 0.81 ns, still less than half the 2.5 ns of the row.
 
+Unequal drive lines in the drawn driver
+   In the first drawing of the driver, gn_drive carried 0.7 fF more
+   wiring than gp_drive, because its track across the cell ran 0.25 um
+   under vlow and the vddd strap ran beside its riser, so the two output
+   stages would have switched apart by the wiring. Both were moved away.
+   The extraction on commit 1ba585d gives 3.61 fF and 3.64 fF.
+
+MIM clipped by its generator
+   Magic's cap_cmim generator clips each side to 30 um unless its wmax and
+   lmax are raised, so the first 58 um hold capacitor came out small.
+   layout/clkbuf.tcl raises both to 60 um. The kit's deck allows up to
+   5625 um2 a device.
+
+Implant past the driver's edge
+   The driver's full-width p+ tie strips make Magic write pSD 0.03 um
+   past both side edges, so the GDS is 8.66 um wide on an 8.6 um pitch.
+   The implant merges with the neighbour's, and three abutted copies are
+   DRC clean. layout/floorplan.py takes a leaf's outline without its
+   implants.
+
+Planted driver fault against the drawn driver
+   Once the macro simulated the drawn driver, the planted fault that
+   narrows the qb buffer's PMOS M27 in the schematic alone failed the
+   driver's LVS in the macro's extraction (port vddd lacks one PMOS
+   source or drain), which is no catch. The 0.15 um device's contacts
+   sit away from the stripes drawn for 2 um. The fault now narrows M27 in
+   the schematic and the layout alike, with two Metal1 stubs to its
+   contacts, and LVS matches.
+
 Slow settle runs
    The default sparse solver took about 900 s for the settle bench. With
    KLU it takes about 100 s and gives the same figures.

@@ -109,33 +109,76 @@ adds its element currents almost exactly.
 
 ## Layout
 
-The core (units, cascodes and switch pairs) is drawn by layout/core.tcl from
-the kit's transistors and checked in CI: DRC clean in the kit's deck, LVS
-matched, extracted with capacitance only, and simulated in place of the
-schematic in every bench that holds the core. The bias, the drivers, the
-clock buffer and ctrl are not drawn and are simulated as schematics.
+Three leaves are drawn from the kit's transistors by short Magic scripts
+(layout/core.tcl, layout/driver.tcl, layout/clkbuf.tcl) and checked in CI:
+DRC clean in the kit's deck, LVS matched, LU.a, LU.b and the wide-metal
+spacing measured by layout/rules.py, extracted with capacitance only, and
+simulated in place of the schematic in every bench that holds them. The
+bias and ctrl are not drawn. The top level stays SPICE (netlist/iritxdac.spice),
+with its wires estimated from the floorplan below.
 
-The 255 units sit in a 16 x 16 grid inside a ring of dummies, with each unary
-cell's 16 units spread four to a quadrant about the centre and the binary
-cells in the centre. The switch pairs form a row along the bottom, with outp
-and outn routed alike to the left edge. vbn and vcn stay inside the array,
-away from the outputs.
+| Leaf | Size | Contents |
+|---|---|---|
+| core | 163.94 um x 97.84 um | 16 x 16 units in a ring of dummies, each unary cell spread four to a quadrant about the centre and the binary cells in the centre, switch pairs in a row along the bottom, outp and outn routed alike to the left edge |
+| driver | 8.6 um x 21.18 um | latch, phase splitter and output stage in four rows between vss and vddd rails, the gn output stage the mirror image of the gp stage about the cell's centre line, gp and gn pins on the top edge, d, setb and clrb on the bottom edge |
+| clkbuf | 63.2 um x 59.6 um | the 58 um x 58 um cap_cmim on vlow over the clock gate, clock driver, ivlow mirror and vlow clamp, the clamp in an NWell of its own on vlow, clk_l and vlow pins on the left edge |
+
+| Extracted wiring (capacitance only) | Value |
+|---|---|
+| core: outp, outn | 122.4 fF, 121.6 fF |
+| core: vbn and vcn to outp and outn, to the cells' common nodes | 0 fF, 30 fF and 64 fF in all |
+| driver: gp, gn | 2.11 fF, 2.06 fF |
+| driver: gp_drive, gn_drive | 3.61 fF, 3.64 fF |
+| driver: clk_l, vlow | 4.63 fF, 3.00 fF |
+| clkbuf: clk_l, vlow (less the cap_cmim) | 4.34 fF, 47.1 fF, most of it the clamp's NWell |
+
+The driver and clock buffer figures are sums over the capacitors of
+`signoff extract` on commit 1ba585d, the core's on commit f9c1145, where
+the drawn core last changed (a later commit only derives the switch row's
+offsets from the switch width, with the same shapes on every layer by
+KLayout XOR). In a first drawing of the driver gn_drive carried 0.7 fF
+more than gp_drive, which would have skewed the two edges, until its
+crossing track and the vddd strap beside it were moved.
+
+The 19 drivers sit in one row under the core's switch row, unflipped and
+abutting on an 8.6 um pitch, each below its own cell's switch pair. clk_l
+(Metal2, 0.3 um) and vlow (Metal2, 0.7 um) run through every driver as
+rails, so the row joins them by abutment, and the clock buffer feeds both
+from the row's right end, away from outp and outn, which leave the core on
+the left. Each gate line drops from the driver's top edge on Metal5 through
+a 4 um channel and jogs along it on Metal4 to its pin on the core's bottom
+edge. The row is centred on the core, so the jogs grow towards the binary
+cells in the middle of the switch row.
 
 | Quantity | Value |
 |---|---|
-| core size | 163.94 um x 97.84 um (16,040 um2) |
-| unit pitch | 9.16 um x 4.235 um |
-| wiring capacitance of outp, outn | 122.4 fF, 121.6 fF |
-| coupling of vbn and vcn to outp and outn | 0 fF |
-| coupling of vbn and vcn to the cells' common nodes | 30 fF and 64 fF in all |
-| extracted devices, capacitors | 1158, 2369 |
+| driver row | 19 drivers on an 8.6 um pitch, 163.4 um long, x = -1.26 to 162.14 um in the core's coordinates |
+| channel between the core and the row | 4.0 um |
+| clock buffer | right of the row from x = 163.14 um, bottom edges aligned |
+| clk_l | 163.4 um along the row inside the drivers, 4.1 um from the clock buffer |
+| vlow | 163.4 um along the row inside the drivers, 7.2 um from the clock buffer |
+| gate lines | 4.3 to 16.4 um, of which the jogs are 0.3 to 12.4 um |
 
-The figures are from `signoff extract signoff/core.toml core` on commit
-f9c1145, where the drawn core last changed (unit source 3 um by 2.35 um,
-switches 2 um a unit). A later commit only derives the switch row's offsets
-from the switch width in layout/core.tcl; its GDS has the same shapes on
-every layer (KLayout XOR). doc/core_layout.png is
-layout/plot.py's plot of the same GDS.
+layout/floorplan.py types out these wires (build/wires.spice) from the
+floorplan and the pins of the three GDS files, as capacitance to the
+substrate from the kit's Magic extraction rules, and every deck that holds
+the drivers instantiates it. The wires inside the drawn leaves come from
+their extraction. Where a configuration simulates the drivers as
+schematics (signoff/core.toml, signoff/clkbuf.toml), the wires also carry
+clk_l's and vlow's wiring inside the row, 19 times what one drawn driver's
+extraction gives (4.63 fF and 3.00 fF). The table above is
+`layout/floorplan.py --table` on the GDS of commit 1ba585d.
+
+The planted layout fault (tests/faults/layout_centre_cell.patch) types one
+unit of the centre block to the wrong binary cell, and the core's LVS
+catches it. The drawn driver and clock buffer bring no planted fault of
+their own, because their DRC and LVS are the same checks of the same tool,
+which that fault already shows to catch a slip. The planted driver fault,
+which moves the model's SNDR, now patches the driver's schematic and its
+layout alike.
+
+doc/core_layout.png, doc/driver_layout.png and doc/clkbuf_layout.png are
+layout/plot.py's plots of the GDS files of the run named in the datasheet.
 
 ## Building and testing
 
