@@ -125,7 +125,7 @@ Timing
      - Value
    * - latency, code to output
      - one rising edge into ctrl, then the falling edge that follows, plus
-       0.4 to 0.8 ns to the middle of the output step (the model bench's step
+       0.4 to 0.9 ns to the middle of the output step (the model bench's step
        deck, ff_hot to ss_cold, in the run named under Figures)
    * - ready after en
      - the 33rd rising edge of clk after en (two to synchronise en, 30
@@ -140,12 +140,16 @@ Figures
 
 .. include:: figures.rst
 
-Both configurations ended SIGNOFF PASS in that run. The run took 43.2 minutes
-on 8 cores and 192.1 CPU minutes in its benches (Measured CI time).
+All four configurations ended SIGNOFF PASS in that run. The run took
+49.8 minutes on 8 cores and 272.1 CPU minutes in its benches (Measured CI
+time).
 
-The transistor rows simulate the extracted core (capacitance only) with
-the bias, clock buffer and drivers as schematics, and ctrl through d_cosim
-(as standard-cell transistors in the power row). The dnl row sets the
+The macro's transistor rows simulate the extracted core, drivers and clock
+buffer (capacitance only) with the bias as a schematic, ctrl through
+d_cosim (as standard-cell transistors in the power row), and the top-level
+wires estimated from the floorplan. The last three rows of the table are
+each drawn block's own settling row, from its own configuration, with that
+block extracted and the other blocks as schematics. The dnl row sets the
 switch gates at the drivers' DC levels instead of simulating the drivers,
 which stays listed in signoff/pending. The model rows run the real-number
 model with parameters from block simulations of the same circuit at the
@@ -159,7 +163,7 @@ the 64 bins. measure/spectrum.py reads 51.35 dB on the ideal quantiser's
 49.71 dB (both in tests/test_spectrum.py), and it read 51.30 dB on the
 circuit's samples at tt in the run above. The short-record figure is to be
 compared with those 51.35 dB, not with a 4096-sample record's. The model's
-4096-sample tone carries the SNDR row: it read 49.46 to 49.93 dB over the
+4096-sample tone carries the SNDR row: it read 48.99 to 49.88 dB over the
 mismatch samples of the three corners in the run above, where an ideal
 8-bit quantiser reads 49.92 dB on the same 199 cycles.
 
@@ -174,12 +178,90 @@ from 20 of the 256 codes of the same sweep, and its output conductance,
 which grows with the units on each side, from 50 mV moves of each pin at
 codes 0 and 255, so the other 236 codes are predictions.
 
+Driver
+------
+
+Each cell's driver pulls the switch gate that turns on up to vddd in
+about 0.1 ns and lets the other fall slowly to vlow, so the two gates cross
+high and the cell's pair is never off together. The crossing point is the
+gate voltage at which gp and gn of cell 0 meet, as a fraction of the swing
+from vlow to vddd, on the step from code 0 to 255 (gp rises) and back (gn
+rises). Cell 0 sits at the row's far end from the clock buffer. The edges
+run from 10 % to 90 % of the same swing. The falling gate follows vlow,
+which the step itself bumps, so its edge is long at ss_cold while the
+switch it drives has turned off well before, at the crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossing up, down (schematic)
+     - Crossing up, down (extracted)
+     - Rising gate edge (schematic, extracted)
+     - Falling gate edge (schematic, extracted)
+   * - tt
+     - 0.84, 0.82
+     - 0.83, 0.82
+     - 81 ps, 88 ps
+     - 0.82 ns, 0.86 ns
+   * - ss_cold
+     - 0.85, 0.83
+     - 0.84, 0.83
+     - 102 ps, 109 ps
+     - 2.16 ns, 2.26 ns
+   * - ff_hot
+     - 0.80, 0.78
+     - 0.80, 0.78
+     - 67 ps, 73 ps
+     - 0.38 ns, 0.41 ns
+
+The schematic figures are from signoff/core.toml's settle bench (extracted
+core, drivers and clock buffer as schematics), the extracted ones from
+signoff/iritxdac.toml's (core, drivers and clock buffer extracted), both in
+the CI run named under Figures. The edges are those of the step up.
+
+Drawing the driver and the clock buffer moved the macro's figures at tt as
+below. Before is commit f77a86d, the last with both leaves simulated as
+schematics, run with ``signoff sim signoff/iritxdac.toml BENCH --corner tt``
+(the model without mismatch). After is the CI run named under Figures, at
+tt without mismatch. The glitch is the charge of the differential output
+current beyond its fitted delay and single-pole step, from the model
+bench's step deck, on the step from code 31 to 255 (unary cells 1 to 14
+on) and from 255 to 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity at tt
+     - Before drawing
+     - After drawing
+   * - full-scale settling, settle bench
+     - 1.158 ns
+     - 1.179 ns
+   * - glitch, code 31 to 255 and 255 to 0
+     - -24.9 fC, 39.8 fC
+     - -14.6 fC, 31.6 fC
+   * - vlow bump in a full-scale step
+     - 55.7 mV
+     - 57.7 mV
+   * - vlow back within 10 % of the bump
+     - 3.11 ns
+     - 3.16 ns
+   * - active power, power bench
+     - 4.189 mW
+     - 4.231 mW
+
+The vlow bump stays over the architecture's 30 mV budget, and its recovery
+over 2 ns, at every corner (signoff/pending, vlow_bump). Settling, which
+the bump slows, meets its row at every corner with a margin of more than
+1.2 ns.
+
 Curves
 ------
 
-Each plot was made by doc/curves.py (layout/plot.py for the core) from the
-results of the CI run of 2026-12-26 on commit c69106c, and the curves name
-that run. The core's GDS has not changed since commit f9c1145.
+Each plot was made by doc/curves.py (layout/plot.py for the layouts) from
+the results of the CI run named under Figures, and the curves name that
+run. The core's GDS has not changed since commit f9c1145.
 
 .. figure:: dnl_inl.png
 
@@ -188,8 +270,8 @@ that run. The core's GDS has not changed since commit f9c1145.
 
 .. figure:: settle_step.png
 
-   Full-scale step, code 0 to 255 and back, on the extracted core at tt
-   (signoff/core.toml's settle bench).
+   Full-scale step, code 0 to 255 and back, at tt with the core, drivers
+   and clock buffer extracted (signoff/iritxdac.toml's settle bench).
 
 .. figure:: wake.png
 
@@ -204,6 +286,15 @@ that run. The core's GDS has not changed since commit f9c1145.
 
    The drawn core: 16 x 16 units in a ring of dummies, switch pairs along
    the bottom edge.
+
+.. figure:: driver_layout.png
+
+   The drawn driver, 8.6 um x 21.18 um: latch rows at the bottom, the
+   mirrored gp and gn output stages at the top.
+
+.. figure:: clkbuf_layout.png
+
+   The drawn clock buffer under its 58 um x 58 um hold capacitor on vlow.
 
 Model
 -----
@@ -226,9 +317,9 @@ which the model bench writes at each corner and mismatch sample, and it runs
 in Verilator (make model builds the bench's harness) or in Icarus.
 
 The output delay of the model is the units' mean element delay over both
-directions, on its 10 ps output grid (0.54 ns at tt). A sample of the
-output is the mean over the period that holds its code, from a falling edge
-plus that delay to the next, so settling, glitches and the skew between
-elements count against the sample, and a delay common to every element
-only shifts the record. The noise is drawn once a period at the same
+directions, on its 10 ps output grid (0.55 ns at tt in the run named under
+Figures). A sample of the output is the mean over the period that holds
+its code, from a falling edge plus that delay to the next, so settling,
+glitches and the skew between elements count against the sample, and a
+delay common to every element only shifts the record. The noise is drawn once a period at the same
 moment.

@@ -258,6 +258,11 @@ vlow bump over budget
    With the switches at 2 um a unit the CI run on commit 15c74cc read 56,
    33 and 95 mV, recovered in 3.1, 3.8 and 2.5 ns, with settling at 1.16,
    1.17 and 0.81 ns, still less than half the 2.5 ns of the row.
+   With the drivers and clock buffer drawn and extracted, the CI run on
+   commit 0b6a53f read 57.7, 34.3 and 98.8 mV, recovered in 3.16, 3.91 and
+   2.49 ns, with settling at 1.18, 1.22 and 0.84 ns. The drawing added
+   2 mV at tt, so the bump comes from the switch gates' charge rather than
+   from the drawn wiring.
 
 Unequal drive lines in the drawn driver
    In the first drawing of the driver, gn_drive carried 0.7 fF more

@@ -49,63 +49,83 @@ slowly to vlow, so both switches of a pair are never off together.
 
 ## Results
 
-Figures of `signoff run` in the CI run of 2026-12-26 on commit c69106c
-(`.ci/run` on a clean clone, 43.2 minutes on 8 cores, 192.1 CPU minutes in
-the benches; Measured CI time), copied from that run's spec/table.md. Both
-configurations ended SIGNOFF PASS. The core's (signoff/core.toml): DRC
-clean, LVS matched, settling 1.1748 ns at worst (ss_cold) on the extraction,
-and the planted layout fault caught. The macro's: every row met at every
-corner and mismatch sample, the planted bias fault caught by the full-scale
-ripple row, the planted driver fault (the qb buffer's PMOS at the symbol's
-default width) caught by the model's SNDR row, and the planted logic fault
-caught by the self-checking bench. signoff/pending still lists the
-project's own open items: the drivers in the static sweep (dnl_drivers),
-two budgets of the architecture (vlow_bump, idle_budget), the CI time over
-its 30-minute aim (ci_under_30_minutes), and the drawn driver and clock
-buffer with their own settling rows (driver_layout, clkbuf_layout).
+Figures of `signoff run` in the CI run of 2026-12-26 on commit 0b6a53f
+(`.ci/run` on a clean clone, 49.8 minutes on 8 cores, 272.1 CPU minutes in
+the benches; Measured CI time), copied from that run's spec/table.md. All
+four configurations ended SIGNOFF PASS. Each drawn leaf's own configuration
+(signoff/core.toml, signoff/driver.toml, signoff/clkbuf.toml) found it DRC
+clean and LVS matched and met its settling row on its extraction at every
+corner: 1.1777 ns, 1.1968 ns and 1.1508 ns at worst (ss_cold), with the
+other blocks as schematics. The core's planted layout fault was caught.
+The macro's configuration met every row at every corner and mismatch
+sample with the core, drivers and clock buffer extracted. Its planted bias
+fault was caught by the full-scale ripple row (33.2 to 36.5 dB), the
+planted driver fault (the qb buffer's PMOS at the symbol's default width,
+in the schematic and the layout) by the model's SNDR row (39.0 to 45.6 dB),
+and the planted logic fault by the self-checking bench. signoff/pending
+still lists the project's own open items: the drivers in the static sweep
+(dnl_drivers), two budgets of the architecture (vlow_bump, idle_budget)
+and the CI time over its 30-minute aim (ci_under_30_minutes).
 [doc/datasheet.rst](doc/datasheet.rst) states the macro's figures and curves from
 the same run.
 
-The model's SNDR reads 49.46 to 49.93 dB over the 12 mismatch samples of
+The model's SNDR reads 48.99 to 49.88 dB over the 12 mismatch samples of
 the three corners, against 49.92 dB for an ideal 8-bit quantiser on the
-same 4096 samples of 199 cycles. Each sample is the mean output over the
+same 4096 samples of 199 cycles, and 49.75 dB at tt without mismatch
+(49.91 dB before the drivers and clock buffer were drawn). The drawn
+driver turns an element off later after its clock edge than it turns it on:
+the model bench's step deck reads the full-scale fall 37 ps behind the rise
+at tt without mismatch, against 21 ps with the schematic driver (22 ps at
+ff_hot and 57 ps at ss_cold). That difference is distortion, and at tt
+without mismatch the SNDR lies 0.29 dB under the SNR, against 0.16 dB
+before. Each sample is the mean output over the
 period that holds its code, from the falling edge plus the model's output
 delay, so a delay common to every element only shifts the record
 (tests/test_model.py). The model's noise, an estimate from .noise, is
 155 nA rms at tt against 2.26 uA of quantisation noise.
 
-Every row that simulates the core uses its extraction (capacitance only);
-the bias, drivers and clock buffer are schematics, and ctrl runs through
-d_cosim (as standard-cell transistors in the power row). signoff labels
-those rows "met on the schematic" because of the blocks that are not drawn.
-The dnl row is the one transistor row judged without the drivers: its static
-sweep sets the switch gates at the drivers' DC levels, because with the 19
-drivers in, its mismatch runs took up to 20 minutes each (signoff/pending,
-dnl_drivers). The model's static agreement reads 0.0001 LSB at every
+Every transistor row of the macro simulates the extracted core, drivers
+and clock buffer (capacitance only), with the bias as a schematic, ctrl
+through d_cosim (as standard-cell transistors in the power row) and the
+top-level wires estimated from the floorplan (Layout). signoff labels those
+rows "met on the schematic" because the bias is not drawn. Each leaf's own
+settling row is judged with that leaf extracted and the others as
+schematics. The dnl row is the one transistor row judged without the
+drivers: its static sweep sets the switch gates at the drivers' DC levels,
+because with the 19 drivers in, its mismatch runs took up to 20 minutes
+each (signoff/pending, dnl_drivers). Its worst figure moved from 0.219 to
+0.308 LSB because the extracted clock buffer, which precedes the core in
+its deck, changed the order in which the kit draws mismatch, so each sample
+is a new draw. A hand run of that deck (ss_cold, sample 2) with the
+schematic clock buffer in its place reads 0.21927 LSB, the figure before
+the drawing. The model's static agreement reads 0.0001 LSB at every
 corner and sample: the model takes its element currents from 20 of the 256
 codes of the same sweep, so the other codes are predictions, and the array
 adds its element currents almost exactly.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Judged on |
 |---|---|---|---|---|---|---|---|---|
-| full-scale step to within 0.5 LSB, from the latch clock edge; extracted core | at most 2.5 | 1.1748 | ns | ss_cold | 0.80568 | 1.1748 | met on the schematic | extracted core, other blocks schematic |
-| largest \|DNL\| of a 256-code static sweep, fixed-seed mismatch, every corner | at most 0.5 | 0.21927 | LSB | ss_cold sample 2 | 0.072048 | 0.21927 | met on the schematic | extracted core, bias schematic, switch gates set at the drivers' levels (listed) |
-| 20 mV 10 MHz ripple on vdda against the differential output it causes, at mid-scale; extracted core with mismatch | at least 40 | 94.277 | dB | ff_hot sample 1 | 94.277 | 99.896 | met on the schematic | extracted core, other blocks schematic |
-| as ripple_midscale, at full scale | at least 40 | 47.16 | dB | ss_cold sample 4 | 47.16 | 49.265 | met on the schematic | extracted core, other blocks schematic |
-| from enable to the differential output within 0.5 LSB of mid-scale and ready high, whichever is later | at most 200 | 164.71 | ns | ss_cold | 164.68 | 164.71 | met on the schematic | extracted core, other blocks schematic |
-| vdda current while disabled, reference input off | at most 5 | 2.7614 | uA | ff_hot | 2.7614 | 2.7614 | met on the schematic | extracted core, other blocks schematic |
-| both supplies, full-scale tone near 10 MHz, logic included as transistors | at most 7 | 4.1886 | mW | tt | 4.1886 | 4.1886 | met on the schematic | extracted core, other blocks schematic |
-| model, coherent tone near 10 MHz, 4096 samples; parameters from the same corner and mismatch sample | at least 45 | 49.457 | dB | ss_cold sample 4 | 49.457 | 49.925 | met on the schematic | model, parameters from the extracted core and schematic blocks |
+| full-scale step to within 0.5 LSB, from the latch clock edge; extracted core | at most 2.5 | 1.2238 | ns | ss_cold | 0.83562 | 1.2238 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
+| largest \|DNL\| of a 256-code static sweep, fixed-seed mismatch, every corner | at most 0.5 | 0.30818 | LSB | ss_cold sample 2 | 0.095613 | 0.30818 | met on the schematic | extracted core, bias schematic, switch gates set at the drivers' levels (listed) |
+| 20 mV 10 MHz ripple on vdda against the differential output it causes, at mid-scale; extracted core with mismatch | at least 40 | 94.449 | dB | tt sample 2 | 94.449 | 98.947 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
+| as ripple_midscale, at full scale | at least 40 | 47.153 | dB | ss_cold sample 4 | 47.153 | 49.31 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
+| from enable to the differential output within 0.5 LSB of mid-scale and ready high, whichever is later | at most 200 | 164.72 | ns | ss_cold | 164.68 | 164.72 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
+| vdda current while disabled, reference input off | at most 5 | 2.7614 | uA | ff_hot | 2.7614 | 2.7614 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
+| both supplies, full-scale tone near 10 MHz, logic included as transistors | at most 7 | 4.2314 | mW | tt | 4.2314 | 4.2314 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
+| model, coherent tone near 10 MHz, 4096 samples; parameters from the same corner and mismatch sample | at least 45 | 48.985 | dB | ss_cold sample 4 | 48.985 | 49.882 | met on the schematic | model, parameters from the extracted core, drivers and clock buffer and the bias schematic |
 | largest difference between the model's and the transistors' static transfer over 256 codes | at most 0.15 | 0.0001 | LSB | tt sample 1 | 0.0001 | 0.0001 | met on the schematic | model against the same run's transistor sweep |
-| whole circuit, logic through d_cosim, coherent tone near 10 MHz, short record | at least 45 | 51.301 | dB | tt | 51.301 | 51.301 | met on the schematic | extracted core, other blocks schematic |
-| whole circuit from enable: full-scale steps and every segment boundary, each settled sample against the ideal line | at most 0.5 | 0.028714 | LSB | ff_hot | 0.018685 | 0.028714 | met on the schematic | extracted core, other blocks schematic |
+| whole circuit, logic through d_cosim, coherent tone near 10 MHz, short record | at least 45 | 51.301 | dB | tt | 51.301 | 51.301 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
+| whole circuit from enable: full-scale steps and every segment boundary, each settled sample against the ideal line | at most 0.5 | 0.028621 | LSB | ff_hot | 0.01866 | 0.028621 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
 | self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | logic: RTL and model |
 | outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic: RTL |
 | worst setup slack of the routed logic, slow and fast corners | at least 0 | 1.6153 | ns | tt | 1.6153 | 1.6153 | met | logic: routed standard cells |
 | worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1253 | ns | tt | 0.1253 | 0.1253 | met | logic: routed standard cells |
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | logic: routed standard cells |
-| ripple at 100 MHz, worse of mid-scale and full scale; extracted core | at least 30 | 52.742 | dB | ss_cold | 52.742 | 60.433 | met on the schematic (stretch) | extracted core, other blocks schematic |
-| model, two tones near 10 MHz | at most -50 | -70.76 | dBc | ss_cold | -70.86 | -70.76 | met on the schematic (stretch) | model, parameters from the extracted core and schematic blocks |
+| ripple at 100 MHz, worse of mid-scale and full scale; extracted core | at least 30 | 52.775 | dB | ss_cold | 52.775 | 60.438 | met on the schematic (stretch) | extracted core, drivers and clock buffer, bias schematic |
+| model, two tones near 10 MHz | at most -50 | -70.64 | dBc | ss_cold | -70.77 | -70.64 | met on the schematic (stretch) | model, parameters from the extracted core, drivers and clock buffer and the bias schematic |
+| full-scale step to within 0.5 LSB, from the latch clock edge; extracted core | at most 2.5 | 1.1777 | ns | ss_cold | 0.8104 | 1.1777 | met | extracted core, other blocks schematic |
+| full-scale step to within 0.5 LSB, from the latch clock edge; extracted driver | at most 2.5 | 1.1968 | ns | ss_cold | 0.75738 | 1.1968 | met | extracted driver, other blocks schematic |
+| full-scale step to within 0.5 LSB, from the latch clock edge; extracted clkbuf | at most 2.5 | 1.1508 | ns | ss_cold | 0.73095 | 1.1508 | met | extracted clock buffer, other blocks schematic |
 
 ## Layout
 
@@ -186,21 +206,25 @@ The project needs ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout with
 its Python module, Verilator, Icarus Verilog, Yosys, Python 3 with numpy,
 pytest and pytest-xdist, matplotlib for the datasheet's curves (doc/curves.py, not run in CI), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2
 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. `make`
-netlists the xschem leaf cells, types out the core's
-schematic, draws the core with Magic (layout/core.tcl), builds ctrl for
-ngspice and synthesises it onto the kit's standard cells. `make test` runs
-five jobs side by side, each printing its output when it ends: the pytest
-tests across the cores, the project's own check of two layout rules on the
-core (layout/rules.py: latch-up tie distance LU.b and wide-metal spacing), the hold
-bench at every corner (no row of the specification uses it, so signoff run
-leaves it out, and its deck fails the run when mid-scale is not held),
-`signoff run signoff/core.toml`, which checks the drawn core's DRC and LVS,
-extracts it and simulates its settling on the extraction, and
-`signoff run signoff/iritxdac.toml`, which simulates every bench at the
-typical, slow-cold and fast-hot corners, with the extracted core wherever the
-core is simulated, and holds each figure to the specification. The last line
-of each is the verdict, and only SIGNOFF PASS is signed off. Rows that are
-not met yet, and parts not built yet, are listed in signoff/pending with their
+netlists the xschem leaf cells, types out the core's schematic, draws the
+core, the driver and the clock buffer with Magic, types out the top-level
+wires from the floorplan (layout/floorplan.py), builds ctrl for ngspice and
+synthesises it onto the kit's standard cells. `make test` runs seven jobs
+side by side, each printing its output when it ends: the pytest tests
+across the cores, the project's own check of three layout rules on each
+drawn leaf (layout/rules.py: the well and substrate tie distances LU.a and
+LU.b, and the wide-metal spacing), the hold bench at every corner (no row
+of the specification uses it, so signoff run leaves it out, and its deck
+fails the run when mid-scale is not held), `signoff run` on
+signoff/core.toml, signoff/driver.toml and signoff/clkbuf.toml, each of
+which checks its drawn leaf's DRC and LVS, extracts it and simulates the
+macro's settling with that leaf extracted, and `signoff run
+signoff/iritxdac.toml`, which simulates every bench at the typical,
+slow-cold and fast-hot corners, with the extracted core, drivers and clock
+buffer wherever they are simulated, and holds each figure to the
+specification. The last line of each is the verdict, and only SIGNOFF PASS
+is signed off. Rows that are not met yet, and parts not built yet, are
+listed in signoff/pending with their
 reasons. CI runs `.ci/run`.
 
 ctrl goes through the stock OpenROAD flow as the bench flow (flow/ctrl.sh,
@@ -209,7 +233,7 @@ slow and fast corners with a 5 % derate.
 
 The real-number model (model/iritxdac_model.sv) is the macro in one
 SystemVerilog module, with ctrl inside. The bench model (model/bench.py)
-simulates the bias, clock buffer, drivers and extracted core at each corner
+simulates the bias and the extracted clock buffer, drivers and core at each corner
 and mismatch sample: a static deck (the 256-code sweep, output conductance,
 vdda ripple gain, .noise and the bias's wake-up) and a step deck through
 the drivers (rising and falling delay and time constant, and glitch, of each
@@ -226,8 +250,8 @@ doc/datasheet.rst describes the macro for its users.
 | Folder | Contents |
 |---|---|
 | schematic/ | xschem leaf cells: bias, unit, switch, driver, clkbuf |
-| netlist/ | the core's schematic (typed out by core.py), the top level, ctrl for d_cosim, and the script that maps ctrl onto standard cells |
-| layout/ | the core's Magic script, its plot and the layout rule check |
+| netlist/ | the core's schematic (typed out by core.py), the top level, ctrl for d_cosim, the script that maps ctrl onto standard cells, and the drivers' row setting for each configuration |
+| layout/ | the Magic scripts of the core, driver and clock buffer, the floorplan's wire estimate, the plots and the layout rule check |
 | rtl/ | ctrl in SystemVerilog |
 | model/ | the real-number model, its harness, and the model bench with its decks |
 | flow/ | ctrl's configuration, constraints and script for the stock OpenROAD flow |
