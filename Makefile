@@ -70,7 +70,7 @@ LAYOUTS := core driver clkbuf
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl | build
+build/layout/%.gds: layout/%.tcl layout/paint.tcl | build
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout_$*.log 2>&1
 	test -s $@ || { tail -n 20 build/layout_$*.log; false; }

@@ -1,6 +1,7 @@
 drc off
 set build [file normalize build/layout/clkbuf]
 file mkdir $build
+source layout/paint.tcl
 
 # The devices sit under the MIM's bottom left corner, which keeps the cell to the MIM's size
 # and puts the clock driver 3 um from the clk_l pin. M12's source rail meets the drop from
@@ -35,29 +36,6 @@ set clamp_x 2.8
 
 set plain {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 
-proc um {value} {
-    format %.3f $value
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# vias from metal 'from' up to metal 'to', with landing pads
-proc stack {x y from to} {
-    for {set level $from} {$level <= $to} {incr level} {
-        square m$level $x $y [expr {$level == 1 ? 0.16 : 0.2}]
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        square via$level $x $y 0.1
-    }
-}
-
 # via arrays from metal 'from' up to metal 'to' over a box, with metal around each
 proc stack_box {x1 y1 x2 y2 from to} {
     for {set level $from} {$level <= $to} {incr level} {
@@ -66,12 +44,6 @@ proc stack_box {x1 y1 x2 y2 from to} {
     for {set level $from} {$level < $to} {incr level} {
         rect via$level $x1 $y1 $x2 $y2
     }
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    label $name c $layer
-    port make
 }
 
 # tap diffusion, a contact strip and metal1 over the given box
@@ -337,10 +309,5 @@ label_port ivlow m2 [expr {$m9_x - 0.15}] 0 [expr {$m9_x + 0.15}] 0.3
 label_port clk_l m3 0 $track_low 0.3 $track_high
 label_port vlow m3 0 [expr {$vlow_tie - 0.3}] 0.3 [expr {$vlow_tie + $tie_height + 0.3}]
 
-# the empty cell that Magic starts with would be written too
-select top cell
-cellname delete "(UNNAMED)"
-cd $build
-writeall force
-gds write [file join .. clkbuf.gds]
+write_layout $build clkbuf
 quit -noprompt

@@ -1,6 +1,7 @@
 drc off
 set build [file normalize build/layout/core]
 file mkdir $build
+source layout/paint.tcl
 
 # array pitch (um)
 set pitch_x 9.16
@@ -28,35 +29,6 @@ set right_edge [expr {$array_right + 1.5}]
 
 set unit_device {nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 100}
 set switch_device [list w $switch_width l 0.13 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
-
-proc um {value} {
-    format %.3f $value
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# vias from metal 'from' up to metal 'to', with landing pads
-proc stack {x y from to} {
-    for {set level $from} {$level <= $to} {incr level} {
-        square m$level $x $y [expr {$level == 1 ? 0.16 : 0.2}]
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        square via$level $x $y 0.1
-    }
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    label $name c $layer
-    port make
-}
 
 # p+ substrate tie: diffusion, a contact strip and metal1 over the given box
 proc tie_strip {x1 y1 x2 y2} {
@@ -373,10 +345,5 @@ for {set cell 0} {$cell < 19} {incr cell} {
     }
 }
 
-# the empty cell that Magic starts with would be written too
-select top cell
-cellname delete "(UNNAMED)"
-cd $build
-writeall force
-gds write [file join .. core.gds]
+write_layout $build core
 quit -noprompt

@@ -1,24 +1,12 @@
 drc off
 set build [file normalize build/layout/driver]
 file mkdir $build
+source layout/paint.tcl
 
 set width 8.6
 set height 21.18
 set pitch 1.19
 set first 0.73
-
-proc um {value} {
-    format %.3f $value
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 proc via {level x y} {
     square via$level $x $y 0.1
@@ -117,12 +105,6 @@ proc fet {name type w nf x y side} {
     box values 0 0 0 0
     getcell $cell $orient child 0 0 parent [um $x]um [um $y]um
     identify $name
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    label $name c $layer
-    port make
 }
 
 load driver -silent
@@ -446,10 +428,5 @@ set mirror_output [expr {$width - $output_x}]
 label_port gp m3 [expr {$output_x - 0.1}] 20.88 [expr {$output_x + 0.1}] $height
 label_port gn m3 [expr {$mirror_output - 0.1}] 20.88 [expr {$mirror_output + 0.1}] $height
 
-# the empty cell that Magic starts with would be written too
-select top cell
-cellname delete "(UNNAMED)"
-cd $build
-writeall force
-gds write [file join .. driver.gds]
+write_layout $build driver
 quit -noprompt

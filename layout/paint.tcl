@@ -1,0 +1,39 @@
+proc um {value} {
+    format %.3f $value
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# vias from metal 'from' up to metal 'to', with landing pads
+proc stack {x y from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        square m$level $x $y [expr {$level == 1 ? 0.16 : 0.2}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        square via$level $x $y 0.1
+    }
+}
+
+proc label_port {name layer x1 y1 x2 y2} {
+    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+    label $name c $layer
+    port make
+}
+
+# writes the loaded top cell, its subcells as .mag files in folder and the
+# GDS beside that folder; the empty cell that Magic starts with would be
+# written too
+proc write_layout {folder name} {
+    select top cell
+    cellname delete "(UNNAMED)"
+    cd $folder
+    writeall force
+    gds write [file join .. $name.gds]
+}
