@@ -156,19 +156,18 @@ The driver and clock buffer figures are sums over the capacitors of
 `signoff extract` on commit 1ba585d, the core's on commit f9c1145, where
 the drawn core last changed (a later commit only derives the switch row's
 offsets from the switch width, with the same shapes on every layer by
-KLayout XOR). In a first drawing of the driver gn_drive carried 0.7 fF
-more than gp_drive, which would have skewed the two edges, until its
-crossing track and the vddd strap beside it were moved.
+KLayout XOR).
 
 The 19 drivers sit in one row under the core's switch row, unflipped and
 abutting on an 8.6 um pitch, each below its own cell's switch pair. clk_l
 (Metal2, 0.3 um) and vlow (Metal2, 0.7 um) run through every driver as
 rails, so the row joins them by abutment, and the clock buffer feeds both
 from the row's right end, away from outp and outn, which leave the core on
-the left. Each gate line drops from the driver's top edge on Metal5 through
-a 4 um channel and jogs along it on Metal4 to its pin on the core's bottom
-edge. The row is centred on the core, so the jogs grow towards the binary
-cells in the middle of the switch row.
+the left. Each gate line leaves the driver's top edge on Metal5, crosses a
+4 um channel and jogs along it on Metal4 to its pin on the core's bottom
+edge. The row is centred on the core while the narrow binary pairs sit in
+the middle of the switch row, so the longest jogs are those of the unary
+cells beside them (12.4 um for gp7).
 
 | Quantity | Value |
 |---|---|
@@ -186,8 +185,8 @@ the drivers instantiates it. The wires inside the drawn leaves come from
 their extraction. Where a configuration simulates the drivers as
 schematics (signoff/core.toml, signoff/clkbuf.toml), the wires also carry
 clk_l's and vlow's wiring inside the row, 19 times what one drawn driver's
-extraction gives (4.63 fF and 3.00 fF). The table above is
-`layout/floorplan.py --table` on the GDS of commit 1ba585d.
+extraction gives (4.63 fF and 3.00 fF). The lengths in the table above
+are from `layout/floorplan.py --table` on the GDS of commit 1ba585d.
 
 The planted layout fault (tests/faults/layout_centre_cell.patch) types one
 unit of the centre block to the wrong binary cell, and the core's LVS
