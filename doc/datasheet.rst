@@ -252,9 +252,8 @@ on) and from 255 to 0.
      - 4.231 mW
 
 The vlow bump stays over the architecture's 30 mV budget, and its recovery
-over 2 ns, at every corner (signoff/pending, vlow_bump). Settling, which
-the bump slows, meets its row at every corner with a margin of more than
-1.2 ns.
+over 2 ns, at every corner (signoff/pending, vlow_bump). Settling meets
+its row at every corner with a margin of more than 1.2 ns.
 
 Curves
 ------
