@@ -46,25 +46,6 @@ proc stack_box {x1 y1 x2 y2 from to} {
     }
 }
 
-# tap diffusion, a contact strip and metal1 over the given box
-proc tie_strip {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.095}] [expr {$y1 + 0.095}] [expr {$x2 - 0.095}] [expr {$y2 - 0.095}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-# a kit device with its origin at x y
-proc device {type name x y orient args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $name {*}$args
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [um $x]um [um $y]um
-    identify $name
-}
-
 proc pitch {l} {
     expr {$l + 0.38}
 }

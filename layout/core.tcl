@@ -30,32 +30,13 @@ set right_edge [expr {$array_right + 1.5}]
 set unit_device {nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 100}
 set switch_device [list w $switch_width l 0.13 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
 
-# p+ substrate tie: diffusion, a contact strip and metal1 over the given box
-proc tie_strip {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.095}] [expr {$y1 + 0.095}] [expr {$x2 - 0.095}] [expr {$y2 - 0.095}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-# a kit transistor with its origin at x y
-proc device {name x y orient args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_nmos $name {*}$args
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [um $x]um [um $y]um
-    identify $name
-}
-
 # unit cells
 # Origin on the tie row centre, gate channel centre at pitch_y above. The cascode sits left
 # of the source, its drain stripe on the com channel side.
 proc draw_unit {name dummy} {
     load $name -silent
-    device cas 0.59 2.1 0 w 3 l 0.5 {*}$::unit_device
-    device src 2.995 2.1 0 w 3 l 2.35 {*}$::unit_device
+    device sg13_lv_nmos cas 0.59 2.1 0 w 3 l 0.5 {*}$::unit_device
+    device sg13_lv_nmos src 2.995 2.1 0 w 3 l 2.35 {*}$::unit_device
 
     # inner node, source to the tie row
     rect m1 0.90 0.575 1.76 3.435
@@ -191,7 +172,7 @@ for {set row 0} {$row < 18} {incr row} {
 # tie rows, vss on metal3 over them
 for {set pair 0} {$pair < 9} {incr pair} {
     set y [tie_y $pair]
-    tie_strip $left_edge [expr {$y - 0.175}] $right_edge [expr {$y + 0.175}]
+    tie_strip psd psc $left_edge [expr {$y - 0.175}] $right_edge [expr {$y + 0.175}]
     rect m3 0 [expr {$y - 0.5}] $array_right [expr {$y + 0.5}]
     for {set column 0} {$column < 18} {incr column} {
         set x [expr {[unit_x $column] + 4.6}]
@@ -248,8 +229,8 @@ proc draw_switch {cell left} {
     # as the fingers grow
     set tip [expr {$::switch_width - 0.625}]
     set centre [expr {$tip - $::switch_width / 2.0}]
-    device xsp$cell $x [expr {$yp + $centre}] 0 nf $units {*}$::switch_device
-    device xsn$cell $x [expr {$yn - $centre}] v nf $units {*}$::switch_device
+    device sg13_lv_nmos xsp$cell $x [expr {$yp + $centre}] 0 nf $units {*}$::switch_device
+    device sg13_lv_nmos xsn$cell $x [expr {$yn - $centre}] v nf $units {*}$::switch_device
 
     # drain stripes to the output straps on the outer bands, sources to the com block
     for {set k 0} {$k <= $units} {incr k} {
@@ -324,12 +305,12 @@ foreach cell [array names bus_left] {
 
 # tie ring, and a tie strip between the buses and the switch rows as far from outp as
 # the ring is from outn
-tie_strip $left_edge [expr {$switch_y + $switch_width + 0.5}] $right_edge [expr {$switch_y + $switch_width + 0.85}]
-tie_strip $left_edge $bottom_edge $right_edge [expr {$switch_n - $switch_width - 0.5}]
-tie_strip $left_edge -1.1 $right_edge -0.1
-tie_strip $left_edge [expr {$top_edge - 1.0}] $right_edge $top_edge
-tie_strip $left_edge $bottom_edge -0.5 $top_edge
-tie_strip [expr {$array_right + 0.5}] $bottom_edge $right_edge $top_edge
+tie_strip psd psc $left_edge [expr {$switch_y + $switch_width + 0.5}] $right_edge [expr {$switch_y + $switch_width + 0.85}]
+tie_strip psd psc $left_edge $bottom_edge $right_edge [expr {$switch_n - $switch_width - 0.5}]
+tie_strip psd psc $left_edge -1.1 $right_edge -0.1
+tie_strip psd psc $left_edge [expr {$top_edge - 1.0}] $right_edge $top_edge
+tie_strip psd psc $left_edge $bottom_edge -0.5 $top_edge
+tie_strip psd psc [expr {$array_right + 0.5}] $bottom_edge $right_edge $top_edge
 
 # ports, in the schematic's order
 set strap [unit_x 8]

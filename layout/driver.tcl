@@ -88,12 +88,6 @@ proc gate {x y1 y2} {
 # A kit transistor of finger width w. y is the edge of the diffusion on the gate
 # contact side, which faces up or down.
 proc fet {name type w nf x y side} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l 0.13 nf $nf guard 0 \
-        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
     set offset [expr {$w / 2.0 - 0.095}]
     if {$side eq "up"} {
         set orient 0
@@ -102,9 +96,8 @@ proc fet {name type w nf x y side} {
         set orient v
         set y [expr {$y + $offset}]
     }
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [um $x]um [um $y]um
-    identify $name
+    device sg13_lv_$type $name $x $y $orient w $w l 0.13 nf $nf guard 0 \
+        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 }
 
 load driver -silent
