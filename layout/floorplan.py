@@ -7,7 +7,6 @@ from pathlib import Path
 import klayout.db as db
 
 CELLS = 19
-SWITCH_ORDER = [0, 1, 2, 3, 4, 5, 6, 15, 16, 17, 18, 7, 8, 9, 10, 11, 12, 13, 14]
 
 # driver row under the core's switch row, centred on the core, and the clock
 # buffer at its right end (um)
@@ -97,9 +96,11 @@ def plan(core, driver, clkbuf):
     row_bottom = core_bottom - CHANNEL - (driver_top - driver_bottom)
     clkbuf_left = row_right + CLKBUF_GAP
 
-    # gate lines, each driver below its own cell's pair
+    # gate lines, each driver below its own cell's pair, in the order of the
+    # core's switch row
+    order = sorted(range(CELLS), key=lambda cell: pin(core, f"gp{cell}")[0])
     lines = []
-    for place, cell in enumerate(SWITCH_ORDER):
+    for place, cell in enumerate(order):
         origin = row_left + place * PITCH - driver_left
         for side in ("gp", "gn"):
             x, _ = pin(driver, side)

@@ -12,6 +12,8 @@ floorplan = importlib.util.module_from_spec(module_spec)
 module_spec.loader.exec_module(floorplan)
 
 CORE_WIDTH = floorplan.CELLS * floorplan.PITCH
+# the core's switch row, binary cells in the middle
+SWITCH_ORDER = [0, 1, 2, 3, 4, 5, 6, 15, 16, 17, 18, 7, 8, 9, 10, 11, 12, 13, 14]
 
 
 def write(path, width, height, pins, implant=0.0):
@@ -31,7 +33,7 @@ def write(path, width, height, pins, implant=0.0):
 def leaves(tmp_path):
     # core pins straight above each driver's, except cell 0's gp, 5 um to the right
     pins = {}
-    for place, cell in enumerate(floorplan.SWITCH_ORDER):
+    for place, cell in enumerate(SWITCH_ORDER):
         pins[f"gp{cell}"] = (place * floorplan.PITCH + 2 + (5 if cell == 0 else 0), 0)
         pins[f"gn{cell}"] = (place * floorplan.PITCH + 6, 0)
     core = write(tmp_path / "core.gds", CORE_WIDTH, 50, pins)
@@ -48,6 +50,8 @@ def test_gate_lines_are_the_channel_plus_the_jog(leaves):
     lines = {name: (channel, jog, capacitance) for name, channel, jog, capacitance in plan(leaves)["lines"]}
     channel = floorplan.CHANNEL * floorplan.farads_per_um("metal5", 0.3)
     assert lines["gn0"] == pytest.approx((4.0, 0.0, channel), abs=1e-9)
+    # every other driver sits under its own pair, binary cells in the middle
+    assert [name for name, (_, jog, _) in lines.items() if jog > 1e-6] == ["gp0"]
     assert lines["gp0"][1] == pytest.approx(5.0)
     assert lines["gp0"][2] == pytest.approx(channel + 5 * floorplan.farads_per_um("metal4", 0.3))
     # a 0.3 um metal5 line reads 57.2 aF/um over the substrate
