@@ -103,8 +103,9 @@ def sample_folders(folder, bench, corner):
 # figure
 
 def finish(figure, caption, output):
-    # constrained layout ignores figure text, so the caption gets a strip of its own
-    lines = textwrap.wrap(caption, 120)
+    # constrained layout ignores figure text, so the caption gets a strip of
+    # its own, wrapped to the figure's width at about 13 characters an inch
+    lines = textwrap.wrap(caption, min(120, int(figure.get_figwidth() * 13)))
     strip = (0.1 + 0.14 * len(lines)) / figure.get_figheight()
     figure.get_layout_engine().set(rect=(0, strip, 1, 1 - strip))
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=8, color="#404040", ha="left", va="bottom")
@@ -298,6 +299,21 @@ def spectrum_plot(options):
     finish(figure, f"{options.run}; model tone record, {options.cycles} cycles", options.output)
 
 
+def layout_plot(options):
+    image_path = Path(options.image)
+    if not image_path.is_file():
+        raise DataError(f"no layout plot {image_path}")
+    image = plt.imread(image_path)
+    # a tall cell keeps its aspect within 9 inches of height
+    rows, columns = image.shape[:2]
+    height = min(WIDTH_INCHES * rows / columns, 9.0)
+    figure, axes = plt.subplots(1, 1, figsize=(height * columns / rows + 0.2, height + 0.3), layout="constrained")
+    axes.imshow(image)
+    axes.set_axis_off()
+
+    finish(figure, f"{options.run}; {Path(options.gds).name}, layout/plot.py", options.output)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="plot", required=True)
@@ -319,6 +335,10 @@ def main(arguments=None):
     sub.add_argument("record", help="one sample a line, the differential output v(outn) - v(outp) in V")
     sub.add_argument("--cycles", type=int, required=True, help="tone cycles in the record")
     sub.add_argument("--full-scale", type=float, default=0.1, help="peak of a full-scale sine in V (default 0.1, 2 mA into 50 ohm)")
+
+    sub = command("layout", layout_plot, "captions a layout plot of layout/plot.py")
+    sub.add_argument("image", help="PNG written by layout/plot.py")
+    sub.add_argument("--gds", required=True, help="the GDS plotted, named in the caption")
 
     options = parser.parse_args(arguments)
     try:
