@@ -79,8 +79,15 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl | build
 build/wires.spice: layout/floorplan.py $(LAYOUTS:%=build/layout/%.gds)
 	$(PYTHON_EXE) layout/floorplan.py $(LAYOUTS:%=build/layout/%.gds) > $@.tmp && mv $@.tmp $@
 
-doc/core_layout.png: build/layout/core.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@
+# The datasheet's layout plots, captioned with the run whose GDS they show:
+#   make doc/driver_layout.png RUN="CI run of <date> on commit <hash>"
+LAYOUT_PLOT_WIDTH_core = 1200
+LAYOUT_PLOT_WIDTH_driver = 400
+LAYOUT_PLOT_WIDTH_clkbuf = 800
+doc/%_layout.png: build/layout/%.gds layout/plot.py doc/curves.py
+	@test -n "$(RUN)" || { echo 'name the run whose GDS this is: RUN="CI run of <date> on commit <hash>"'; false; }
+	$(PYTHON_EXE) layout/plot.py $< build/$*_layout_plot.png --width $(LAYOUT_PLOT_WIDTH_$*)
+	$(PYTHON) doc/curves.py layout --run "$(RUN)" --gds $< -o $@ build/$*_layout_plot.png
 
 build:
 	mkdir -p build

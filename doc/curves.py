@@ -102,12 +102,25 @@ def sample_folders(folder, bench, corner):
 
 # figure
 
+def caption_lines(figure, caption):
+    # wrapped to the figure's width at about 13 characters an inch
+    return textwrap.wrap(caption, min(120, int(figure.get_figwidth() * 13)))
+
+
+def caption_height(lines):
+    return 0.1 + 0.14 * len(lines)
+
+
 def finish(figure, caption, output):
     # constrained layout ignores figure text, so the caption gets a strip of
-    # its own, wrapped to the figure's width at about 13 characters an inch
-    lines = textwrap.wrap(caption, min(120, int(figure.get_figwidth() * 13)))
-    strip = (0.1 + 0.14 * len(lines)) / figure.get_figheight()
+    # its own
+    lines = caption_lines(figure, caption)
+    strip = caption_height(lines) / figure.get_figheight()
     figure.get_layout_engine().set(rect=(0, strip, 1, 1 - strip))
+    save(figure, lines, caption, output)
+
+
+def save(figure, lines, caption, output):
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=8, color="#404040", ha="left", va="bottom")
     metadata = {"Software": f"doc/curves.py, matplotlib {matplotlib.__version__}", "Description": caption}
     figure.savefig(output, dpi=DPI, metadata=metadata, pil_kwargs={"optimize": True})
@@ -304,14 +317,16 @@ def layout_plot(options):
     if not image_path.is_file():
         raise DataError(f"no layout plot {image_path}")
     image = plt.imread(image_path)
-    # a tall cell keeps its aspect within 9 inches of height
+    # the plot is placed pixel for pixel above its caption, not resampled:
+    # resampling blurs the hatching and makes the file several times larger
     rows, columns = image.shape[:2]
-    height = min(WIDTH_INCHES * rows / columns, 9.0)
-    figure, axes = plt.subplots(1, 1, figsize=(height * columns / rows + 0.2, height + 0.3), layout="constrained")
-    axes.imshow(image)
-    axes.set_axis_off()
-
-    finish(figure, f"{options.run}; {Path(options.gds).name}, layout/plot.py", options.output)
+    caption = f"{options.run}; {Path(options.gds).name}, layout/plot.py"
+    figure = plt.figure(figsize=(columns / DPI, rows / DPI))
+    lines = caption_lines(figure, caption)
+    strip = round(caption_height(lines) * DPI)
+    figure.set_size_inches(columns / DPI, (rows + strip) / DPI)
+    figure.figimage(image, xo=0, yo=strip, origin="upper")
+    save(figure, lines, caption, options.output)
 
 
 def main(arguments=None):

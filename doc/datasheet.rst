@@ -140,9 +140,12 @@ Figures
 
 .. include:: figures.rst
 
-All four configurations ended SIGNOFF PASS in that run. The run took
-49.8 minutes on 8 cores and 272.1 CPU minutes in its benches (Measured CI
-time).
+All four configurations ended SIGNOFF PASS in that run, which took 49.8
+minutes on 8 cores and 272.1 CPU minutes in its benches. The clean-clone
+CI run on commit dadbebf wrote the same table and took 39.9 minutes and
+210.3 CPU minutes (Measured CI time): each ngspice bench's CPU time fell
+by 17 to 30 % with the same circuits and the same GDS files (KLayout XOR),
+so the difference is the machine's, not the design's.
 
 The macro's transistor rows simulate the extracted core, drivers and clock
 buffer (capacitance only) with the bias as a schematic, ctrl through
@@ -258,9 +261,12 @@ its row at every corner with a margin of more than 1.2 ns.
 Curves
 ------
 
-Each plot was made by doc/curves.py (layout/plot.py for the layouts) from
-the results of the CI run named under Figures, and the curves name that
-run. The core's GDS has not changed since commit f9c1145.
+Each curve was made by doc/curves.py from the results of the CI run named
+under Figures, and names that run. The layouts are layout/plot.py's plots
+of the GDS files of the CI run on commit dadbebf, captioned by
+doc/curves.py with that run (make doc/NAME_layout.png RUN=...); the
+core's GDS has not changed since commit f9c1145, and all three hold the
+same shapes and labels as those of the run on 0b6a53f (KLayout XOR).
 
 .. figure:: dnl_inl.png
 

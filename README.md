@@ -51,8 +51,10 @@ slowly to vlow, so both switches of a pair are never off together.
 
 Figures of `signoff run` in the CI run of 2026-12-26 on commit 0b6a53f
 (`.ci/run` on a clean clone, 49.8 minutes on 8 cores, 272.1 CPU minutes in
-the benches; Measured CI time), copied from that run's spec/table.md. All
-four configurations ended SIGNOFF PASS. Each drawn leaf's own configuration
+the benches), copied from that run's spec/table.md. All four
+configurations ended SIGNOFF PASS. The clean-clone run on commit dadbebf,
+with the same circuits and GDS files, wrote the same table and the same
+caught faults in 39.9 minutes and 210.3 CPU minutes (Measured CI time). Each drawn leaf's own configuration
 (signoff/core.toml, signoff/driver.toml, signoff/clkbuf.toml) found it DRC
 clean and LVS matched and met its settling row on its extraction at every
 corner: 1.1777 ns, 1.1968 ns and 1.1508 ns at worst (ss_cold), with the
@@ -65,7 +67,9 @@ in the schematic and the layout) by the model's SNDR row (39.0 to 45.6 dB),
 and the planted logic fault by the self-checking bench. signoff/pending
 still lists the project's own open items: the drivers in the static sweep
 (dnl_drivers), two budgets of the architecture (vlow_bump, idle_budget)
-and the CI time over its 30-minute aim (ci_under_30_minutes).
+and the CI time: over its 30-minute aim (ci_under_30_minutes), and a CPU
+sum over 240 minutes in two of the three runs on these circuits
+(ci_cpu_under_240_minutes).
 [doc/datasheet.rst](doc/datasheet.rst) states the macro's figures and curves from
 the same run.
 
@@ -197,7 +201,9 @@ which moves the model's SNDR, now patches the driver's schematic and its
 layout alike.
 
 doc/core_layout.png, doc/driver_layout.png and doc/clkbuf_layout.png are
-layout/plot.py's plots of the GDS files of the run named in the datasheet.
+layout/plot.py's plots of the GDS files of the CI run on commit dadbebf,
+each captioned with that run by doc/curves.py (`make doc/core_layout.png
+RUN="CI run of <date> on commit <hash>"`).
 
 ## Building and testing
 
