@@ -86,6 +86,19 @@ def to_dbu(layout, value):
     return round(value / layout.dbu)
 
 
+def out_of_reach(layout, rule, victims, ties, reach_um, step_um, inside=None):
+    # Tie reach grows in octagon steps as in the kit deck, kept inside a region
+    # where one is given, and every part of a victim beyond it is flagged.
+    reach = ties
+    step = to_dbu(layout, step_um)
+    for _ in range(round(reach_um / step_um)):
+        reach = reach.sized(step, step, OCTAGON)
+        if inside is not None:
+            reach &= inside
+    far = (victims - reach).merged()
+    return [Violation(rule, "Activ", polygon.bbox().to_dtype(layout.dbu)) for polygon in far.each()]
+
+
 def lu_b(layout, cell):
     activ = region(layout, cell, "Activ")
     if activ.is_empty():
@@ -101,15 +114,9 @@ def lu_b(layout, cell):
     contacts = region(layout, cell, "Cont") & region(layout, cell, "Metal1")
     ties = pplus.overlapping(contacts)
 
-    # Tie reach grows in octagon steps as in the kit deck. Off a tie corner it can
-    # reach 21.6 um at the octagon vertices, which the deck accepts as well.
-    reach = ties
-    step = to_dbu(layout, LU_B_STEP)
-    for _ in range(round(LU_B_REACH / LU_B_STEP)):
-        reach = reach.sized(step, step, OCTAGON)
-
-    far = (nplus - reach).merged()
-    return [Violation("LU.b", "Activ", polygon.bbox().to_dtype(layout.dbu)) for polygon in far.each()]
+    # Off a tie corner the octagon steps can reach 21.6 um at the octagon
+    # vertices, which the deck accepts as well.
+    return out_of_reach(layout, "LU.b", nplus, ties, LU_B_REACH, LU_B_STEP)
 
 
 def lu_a(layout, cell):
@@ -127,13 +134,7 @@ def lu_a(layout, cell):
 
     # Reach grows inside the well only, as the kit deck's enlarge inside NWell, in
     # steps shorter than the well space so that it never jumps to another well.
-    reach = ties
-    step = to_dbu(layout, LU_A_STEP)
-    for _ in range(round(LU_A_REACH / LU_A_STEP)):
-        reach = reach.sized(step, step, OCTAGON) & wells
-
-    far = (pplus - reach).merged()
-    return [Violation("LU.a", "Activ", polygon.bbox().to_dtype(layout.dbu)) for polygon in far.each()]
+    return out_of_reach(layout, "LU.a", pplus, ties, LU_A_REACH, LU_A_STEP, inside=wells)
 
 
 def wide_space(layout, cell):
