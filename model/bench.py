@@ -212,6 +212,56 @@ def step_parameters(folder):
             "glitch_rise": glitch_rise, "glitch_fall": glitch_fall}, fits
 
 
+def gate_crossings(time, gp, gn):
+    """When each element's gate lines cross after the clock edge that moves it,
+    turning on (gp rising through gn) and turning off (gp falling through gn),
+    and the gate voltage there; times in ns after the edge."""
+    on = np.full(decks.ELEMENTS, np.nan)
+    off = np.full(decks.ELEMENTS, np.nan)
+    level_on = np.full(decks.ELEMENTS, np.nan)
+    level_off = np.full(decks.ELEMENTS, np.nan)
+    for index in range(1, len(decks.STEP_CODES)):
+        before, after = decks.STEP_CODES[index - 1], decks.STEP_CODES[index]
+        edge = decks.falling_edge_ns(index)
+        window = (time >= edge) & (time <= edge + decks.PERIOD_NS)
+        x = time[window] - edge
+        for k in range(decks.ELEMENTS):
+            if decks.element_on(before, k) == decks.element_on(after, k):
+                continue
+            turning_on = decks.element_on(after, k)
+            gap = (gp[k] - gn[k])[window] * (1.0 if turning_on else -1.0)
+            if gap[0] >= 0:
+                raise BenchError(f"element {k}'s gate lines are already crossed at the edge of step {before} to {after}")
+            crossed = np.nonzero(gap >= 0)[0]
+            if len(crossed) == 0:
+                raise BenchError(f"element {k}'s gate lines never cross in step {before} to {after}")
+            i = crossed[0]
+            fraction = -gap[i - 1] / (gap[i] - gap[i - 1])
+            when = x[i - 1] + fraction * (x[i] - x[i - 1])
+            level = gp[k][window][i - 1] + fraction * (gp[k][window][i] - gp[k][window][i - 1])
+            if turning_on:
+                on[k], level_on[k] = when, level
+            else:
+                off[k], level_off[k] = when, level
+    if np.isnan(on).any() or np.isnan(off).any():
+        raise BenchError("an element was not both turned on and off by the step deck")
+    return on, off, level_on, level_off
+
+
+def read_gate_crossings(folder):
+    time, lines = columns(folder / "gates.txt", 2 * decks.ELEMENTS)
+    return gate_crossings(time * 1e9, lines[0::2], lines[1::2])
+
+
+def delay_difference(on, off):
+    """Turn-off minus turn-on delay of every element, and of the unary cell
+    where it is largest in size and its unit-weighted mean over the array (ps)."""
+    difference = (off - on) * 1e3
+    worst = int(np.argmax(np.abs(difference[:decks.UNARY])))
+    weights = np.array(decks.WEIGHTS, dtype=float)
+    return difference, worst, float(np.sum(weights * difference) / weights.sum())
+
+
 def ideal_parameters(unit, load, delay, tau):
     """Exact element currents into ideal loads, with no conductance, ripple,
     noise or glitch, and a bias that is up at once: the known answers of the
@@ -293,6 +343,16 @@ def main():
     for before, after, step_delay, step_tau, area in fits:
         print(f"model: step {before} to {after}: delay {step_delay:.3f} ns, "
               f"time constant {step_tau * 1e3:.1f} ps, glitch {area * 1e6:.3f} fC")
+
+    on, off, level_on, level_off = read_gate_crossings(folder)
+    difference, worst, mean = delay_difference(on, off)
+    print("model: gate lines crossing after the capture edge, turning on and off (ns), and the difference (ps):")
+    for k in range(decks.ELEMENTS):
+        name = f"u{k}" if k < decks.UNARY else f"b{k - decks.UNARY}"
+        print(f"model:   {name:>3} {on[k]:.4f} {off[k]:.4f} {difference[k]:6.2f} ps, "
+              f"crossing at {level_on[k]:.3f} V and {level_off[k]:.3f} V")
+    print(f"model: driver delay difference, turn-off minus turn-on: worst unary cell u{worst} "
+          f"{difference[worst]:.2f} ps, unit-weighted mean {mean:.2f} ps")
     print(f"model: bias and array within 0.5 LSB {wake_ns:.1f} ns after en")
     print(f"model: output noise {parameters['noise_rms'] * 1e9:.1f} nA rms to 100 MHz, "
           "an estimate from .noise at mid-scale")

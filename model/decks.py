@@ -137,7 +137,9 @@ def static_deck(header, netlist, root, fast_ns, stop_ns):
     return "\n".join(lines) + "\n"
 
 
-STEP_CODES = [0, 1, 3, 7, 15, 31, 255, 0]
+# Each element turns off in a step of the same elements that turned it on,
+# so its two delays are read with the same load on vlow and the supplies.
+STEP_CODES = [0, 1, 3, 7, 15, 31, 255, 31, 15, 7, 3, 1, 0]
 PERIOD_NS = 2.0
 EN_RISE_NS = 1.05
 
@@ -148,8 +150,9 @@ def falling_edge_ns(index):
 
 
 def step_deck(header, netlist, root):
-    """Steps that switch b0, b1, b2, b3 and u0 alone, then u1 to u14, then all
-    back, each captured by the latches on a falling clock edge."""
+    """Steps that switch b0, b1, b2, b3 and u0 alone and then u1 to u14, and
+    back in the reverse order, each captured by the latches on a falling
+    clock edge."""
     lines = [
         "iritxdac model bench: element steps through the drivers",
         front(header, netlist, root),
@@ -189,12 +192,13 @@ def step_deck(header, netlist, root):
         "* top-level wires, estimated from the floorplan",
         "xwires 0 clk_l vlow " + " ".join(f"gp{k} gn{k}" for k in range(ELEMENTS)) + " wires rails={driver_rails}",
         "",
-        ".save i(vsensep) i(vsensen)",
+        ".save i(vsensep) i(vsensen) " + " ".join(f"v(gp{k}) v(gn{k})" for k in range(ELEMENTS)),
         "",
         ".control",
         "set num_threads=1",
         f"tran 5p {stop}n 0 20p",
         "wrdata step.txt i(vsensep) i(vsensen)",
+        "wrdata gates.txt " + " ".join(f"v(gp{k}) v(gn{k})" for k in range(ELEMENTS)),
         "rusage",
         ".endc",
         ".end",

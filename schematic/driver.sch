@@ -4,385 +4,447 @@ K {}
 V {}
 S {}
 E {}
-P 4 5 -100 -340 270 -340 270 240 -100 240 -100 -340 {dash=8}
-P 4 5 330 -340 1470 -340 1470 880 330 880 330 -340 {dash=8}
-P 4 5 1490 -340 2570 -340 2570 880 1490 880 1490 -340 {dash=8}
-P 4 5 2590 -340 3230 -340 3230 880 2590 880 2590 -340 {dash=8}
-P 4 5 3250 -340 4220 -340 4220 880 3250 880 3250 -340 {dash=8}
-T {local clock inverter,
-minimum pmos} 130 -150 0 0 0.15 0.15 {}
-T {half the pmos width} 130 75 0 0 0.15 0.15 {}
-T {input pass gate, passes
-a full high level} 480 -150 0 1 0.15 0.15 {}
-T {input pass gate, minimum:
-d is steady 2.5 ns
-before the edge} 480 60 0 1 0.15 0.15 {}
-T {nand with clrb: 1u drives
-the slave pass gate and
-the keeper nand} 970 -150 0 0 0.15 0.15 {}
-T {as M5} 1290 -150 0 0 0.15 0.15 {}
-T {series pair, each twice
-a 0.5u inverter nmos} 970 50 0 0 0.15 0.15 {}
-T {keeper nand with setb,
-minimum: it only holds
-the master} 1270 490 0 1 0.15 0.15 {}
-T {as M9} 950 490 0 1 0.15 0.15 {}
-T {keeper series pair,
-as the nand} 1270 690 0 1 0.15 0.15 {}
-T {keeper pass gate, minimum} 680 700 0 1 0.15 0.15 {}
-T {slave pass gate, minimum} 1600 60 0 1 0.15 0.15 {}
-T {nand with setb: 1u drives
-the phase splitter and
-the keeper nand} 2090 -150 0 0 0.15 0.15 {}
-T {as M17} 2410 -150 0 0 0.15 0.15 {}
-T {series pair, each twice
-a 0.5u inverter nmos} 2090 50 0 0 0.15 0.15 {}
-T {keeper nand with clrb,
-minimum: it only holds
-the slave} 2370 490 0 1 0.15 0.15 {}
-T {as M21} 2050 490 0 1 0.15 0.15 {}
-T {keeper series pair,
-as the nand} 2370 690 0 1 0.15 0.15 {}
-T {slave keeper pass gate,
-minimum} 1800 700 0 1 0.15 0.15 {}
-T {buffer, so the latch sees
-one small gate} 2790 -150 0 0 0.15 0.15 {}
-T {half the pmos width} 2790 75 0 0 0.15 0.15 {}
-T {always-on pass gate,
-pmos twice the nmos} 3100 -150 0 0 0.15 0.15 {}
-T {always-on pass gate:
-gp_drive lags qb by about
-one inverter, as gn_drive
-does} 3100 60 0 0 0.15 0.15 {}
-T {gn phase inverter, same
-drive as the pass gate} 3090 490 0 0 0.15 0.15 {}
-T {half the pmos width} 3090 715 0 0 0.15 0.15 {}
+C {iopin.sym} -260 -300 0 1 {name=p1 lab=vddd}
+C {iopin.sym} -260 -260 0 1 {name=p2 lab=vss}
+C {iopin.sym} -260 -220 0 1 {name=p3 lab=vlow}
+C {ipin.sym} -200 -160 0 0 {name=p4 lab=clk_l}
+C {ipin.sym} -200 -120 0 0 {name=p5 lab=d}
+C {ipin.sym} -200 -80 0 0 {name=p6 lab=setb}
+C {ipin.sym} -200 -40 0 0 {name=p7 lab=clrb}
+C {opin.sym} -240 0 0 0 {name=p8 lab=gp}
+C {opin.sym} -240 40 0 0 {name=p9 lab=gn}
+T {pins} -300 -380 0 0 0.4 0.4 {}
+P 4 5 -320 -400 -100 -400 -100 100 -320 100 -320 -400 {dash=8}
+P 4 5 -80 -400 760 -400 760 620 -80 620 -80 -400 {dash=8}
+T {local clock} -60 -380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -250 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 40 -250 0 -250 {lab=clk_l}
+C {lab_pin.sym} 0 -250 0 0 {name=l1 sig_type=std_logic lab=clk_l}
+N 80 -250 120 -250 {lab=vddd}
+C {lab_pin.sym} 120 -250 0 1 {name=l2 sig_type=std_logic lab=vddd}
+N 80 -220 80 -180 {lab=clkb}
+C {lab_wire.sym} 80 -200 0 1 {name=l3 sig_type=std_logic lab=clkb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -150 0 0 {name=M2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 40 -150 0 -150 {lab=clk_l}
+C {lab_pin.sym} 0 -150 0 0 {name=l4 sig_type=std_logic lab=clk_l}
+N 80 -150 120 -150 {lab=vss}
+C {lab_pin.sym} 120 -150 0 1 {name=l5 sig_type=std_logic lab=vss}
+N 80 -280 80 -310 {lab=vddd}
+C {lab_pin.sym} 80 -310 0 1 {name=l6 sig_type=std_logic lab=vddd}
+N 80 -120 80 -90 {lab=vss}
+C {lab_pin.sym} 80 -90 0 1 {name=l7 sig_type=std_logic lab=vss}
+T {drives 14 um of gates: the
+write stacks, the slave's
+pull-ups and M3, M4} 130 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -250 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 440 -250 400 -250 {lab=clkb}
+C {lab_pin.sym} 400 -250 0 0 {name=l8 sig_type=std_logic lab=clkb}
+N 480 -250 520 -250 {lab=vddd}
+C {lab_pin.sym} 520 -250 0 1 {name=l9 sig_type=std_logic lab=vddd}
+N 480 -220 480 -180 {lab=clk_s}
+C {lab_wire.sym} 480 -200 0 1 {name=l10 sig_type=std_logic lab=clk_s}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -150 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 440 -150 400 -150 {lab=clkb}
+C {lab_pin.sym} 400 -150 0 0 {name=l11 sig_type=std_logic lab=clkb}
+N 480 -150 520 -150 {lab=vss}
+C {lab_pin.sym} 520 -150 0 1 {name=l12 sig_type=std_logic lab=vss}
+N 480 -280 480 -310 {lab=vddd}
+C {lab_pin.sym} 480 -310 0 1 {name=l13 sig_type=std_logic lab=vddd}
+N 480 -120 480 -90 {lab=vss}
+C {lab_pin.sym} 480 -90 0 1 {name=l14 sig_type=std_logic lab=vss}
+T {a sharp local edge for the
+slave's pull-downs: on clk_l's
+0.1 ns edge their Vt mismatch
+would be timing mismatch} 530 -270 0 0 0.15 0.15 {}
+T {data inverter} -60 60 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 210 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 40 210 0 210 {lab=d}
+C {lab_pin.sym} 0 210 0 0 {name=l15 sig_type=std_logic lab=d}
+N 80 210 120 210 {lab=vddd}
+C {lab_pin.sym} 120 210 0 1 {name=l16 sig_type=std_logic lab=vddd}
+N 80 240 80 280 {lab=db}
+C {lab_wire.sym} 80 260 0 1 {name=l17 sig_type=std_logic lab=db}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 310 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 40 310 0 310 {lab=d}
+C {lab_pin.sym} 0 310 0 0 {name=l18 sig_type=std_logic lab=d}
+N 80 310 120 310 {lab=vss}
+C {lab_pin.sym} 120 310 0 1 {name=l19 sig_type=std_logic lab=vss}
+N 80 180 80 150 {lab=vddd}
+C {lab_pin.sym} 80 150 0 1 {name=l20 sig_type=std_logic lab=vddd}
+N 80 340 80 370 {lab=vss}
+C {lab_pin.sym} 80 370 0 1 {name=l21 sig_type=std_logic lab=vss}
+T {minimum: d is steady
+2 ns before the edge} 130 190 0 0 0.15 0.15 {}
+P 4 5 780 -400 3000 -400 3000 620 780 620 780 -400 {dash=8}
+T {master latch, written while clk_l is low} 800 -380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -250 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 880 -250 840 -250 {lab=mb}
+C {lab_pin.sym} 840 -250 0 0 {name=l22 sig_type=std_logic lab=mb}
+N 920 -250 960 -250 {lab=vddd}
+C {lab_pin.sym} 960 -250 0 1 {name=l23 sig_type=std_logic lab=vddd}
+N 920 -220 920 -180 {lab=m}
+C {lab_wire.sym} 920 -200 0 1 {name=l24 sig_type=std_logic lab=m}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 880 -150 840 -150 {lab=mb}
+C {lab_pin.sym} 840 -150 0 0 {name=l25 sig_type=std_logic lab=mb}
+N 920 -150 960 -150 {lab=vss}
+C {lab_pin.sym} 960 -150 0 1 {name=l26 sig_type=std_logic lab=vss}
+N 920 -120 920 -80 {lab=m_tail}
+C {lab_wire.sym} 920 -100 0 1 {name=l27 sig_type=std_logic lab=m_tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -50 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 880 -50 840 -50 {lab=setb}
+C {lab_pin.sym} 840 -50 0 0 {name=l28 sig_type=std_logic lab=setb}
+N 920 -50 960 -50 {lab=vss}
+C {lab_pin.sym} 960 -50 0 1 {name=l29 sig_type=std_logic lab=vss}
+N 920 -280 920 -310 {lab=vddd}
+C {lab_pin.sym} 920 -310 0 1 {name=l30 sig_type=std_logic lab=vddd}
+N 920 -20 920 10 {lab=vss}
+C {lab_pin.sym} 920 10 0 1 {name=l31 sig_type=std_logic lab=vss}
+T {weak, so that the write
+stack overrides it} 970 -270 0 0 0.15 0.15 {}
+T {series pair} 970 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -250 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1680 -250 1640 -250 {lab=setb}
+C {lab_pin.sym} 1640 -250 0 0 {name=l32 sig_type=std_logic lab=setb}
+N 1720 -250 1760 -250 {lab=vddd}
+C {lab_pin.sym} 1760 -250 0 1 {name=l33 sig_type=std_logic lab=vddd}
+N 1720 -280 1720 -310 {lab=vddd}
+C {lab_pin.sym} 1720 -310 0 1 {name=l34 sig_type=std_logic lab=vddd}
+N 1720 -220 1720 -190 {lab=m}
+C {lab_pin.sym} 1720 -190 0 1 {name=l35 sig_type=std_logic lab=m}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1280 -150 1240 -150 {lab=db}
+C {lab_pin.sym} 1240 -150 0 0 {name=l36 sig_type=std_logic lab=db}
+N 1320 -150 1360 -150 {lab=vss}
+C {lab_pin.sym} 1360 -150 0 1 {name=l37 sig_type=std_logic lab=vss}
+N 1320 -120 1320 -80 {lab=m_write}
+C {lab_wire.sym} 1320 -100 0 1 {name=l38 sig_type=std_logic lab=m_write}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -50 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1280 -50 1240 -50 {lab=clkb}
+C {lab_pin.sym} 1240 -50 0 0 {name=l39 sig_type=std_logic lab=clkb}
+N 1320 -50 1360 -50 {lab=vss}
+C {lab_pin.sym} 1360 -50 0 1 {name=l40 sig_type=std_logic lab=vss}
+N 1320 -180 1320 -210 {lab=m}
+C {lab_pin.sym} 1320 -210 0 1 {name=l41 sig_type=std_logic lab=m}
+N 1320 -20 1320 10 {lab=vss}
+C {lab_pin.sym} 1320 10 0 1 {name=l42 sig_type=std_logic lab=vss}
+T {series pair, twice the
+nand's pull-up} 1370 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -250 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1980 -250 1940 -250 {lab=m}
+C {lab_pin.sym} 1940 -250 0 0 {name=l43 sig_type=std_logic lab=m}
+N 2020 -250 2060 -250 {lab=vddd}
+C {lab_pin.sym} 2060 -250 0 1 {name=l44 sig_type=std_logic lab=vddd}
+N 2020 -220 2020 -180 {lab=mb}
+C {lab_wire.sym} 2020 -200 0 1 {name=l45 sig_type=std_logic lab=mb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1980 -150 1940 -150 {lab=m}
+C {lab_pin.sym} 1940 -150 0 0 {name=l46 sig_type=std_logic lab=m}
+N 2020 -150 2060 -150 {lab=vss}
+C {lab_pin.sym} 2060 -150 0 1 {name=l47 sig_type=std_logic lab=vss}
+N 2020 -120 2020 -80 {lab=mb_tail}
+C {lab_wire.sym} 2020 -100 0 1 {name=l48 sig_type=std_logic lab=mb_tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -50 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1980 -50 1940 -50 {lab=clrb}
+C {lab_pin.sym} 1940 -50 0 0 {name=l49 sig_type=std_logic lab=clrb}
+N 2020 -50 2060 -50 {lab=vss}
+C {lab_pin.sym} 2060 -50 0 1 {name=l50 sig_type=std_logic lab=vss}
+N 2020 -280 2020 -310 {lab=vddd}
+C {lab_pin.sym} 2020 -310 0 1 {name=l51 sig_type=std_logic lab=vddd}
+N 2020 -20 2020 10 {lab=vss}
+C {lab_pin.sym} 2020 10 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {as M7} 2070 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -250 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2780 -250 2740 -250 {lab=clrb}
+C {lab_pin.sym} 2740 -250 0 0 {name=l53 sig_type=std_logic lab=clrb}
+N 2820 -250 2860 -250 {lab=vddd}
+C {lab_pin.sym} 2860 -250 0 1 {name=l54 sig_type=std_logic lab=vddd}
+N 2820 -280 2820 -310 {lab=vddd}
+C {lab_pin.sym} 2820 -310 0 1 {name=l55 sig_type=std_logic lab=vddd}
+N 2820 -220 2820 -190 {lab=mb}
+C {lab_pin.sym} 2820 -190 0 1 {name=l56 sig_type=std_logic lab=mb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -150 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2380 -150 2340 -150 {lab=d}
+C {lab_pin.sym} 2340 -150 0 0 {name=l57 sig_type=std_logic lab=d}
+N 2420 -150 2460 -150 {lab=vss}
+C {lab_pin.sym} 2460 -150 0 1 {name=l58 sig_type=std_logic lab=vss}
+N 2420 -120 2420 -80 {lab=mb_write}
+C {lab_wire.sym} 2420 -100 0 1 {name=l59 sig_type=std_logic lab=mb_write}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -50 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2380 -50 2340 -50 {lab=clkb}
+C {lab_pin.sym} 2340 -50 0 0 {name=l60 sig_type=std_logic lab=clkb}
+N 2420 -50 2460 -50 {lab=vss}
+C {lab_pin.sym} 2460 -50 0 1 {name=l61 sig_type=std_logic lab=vss}
+N 2420 -180 2420 -210 {lab=mb}
+C {lab_pin.sym} 2420 -210 0 1 {name=l62 sig_type=std_logic lab=mb}
+N 2420 -20 2420 10 {lab=vss}
+C {lab_pin.sym} 2420 10 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {as M11} 2470 -170 0 0 0.15 0.15 {}
+T {set and clear act here and, with clk_l held high while en is low, reach q and qb through the slave} 800 300 0 0 0.15 0.15 {}
+P 4 5 3020 -400 4500 -400 4500 620 3020 620 3020 -400 {dash=8}
+T {slave latch, driven while clk_l is high} 3040 -380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -250 0 0 {name=M19 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3120 -250 3080 -250 {lab=mb}
+C {lab_pin.sym} 3080 -250 0 0 {name=l64 sig_type=std_logic lab=mb}
+N 3160 -250 3200 -250 {lab=vddd}
+C {lab_pin.sym} 3200 -250 0 1 {name=l65 sig_type=std_logic lab=vddd}
+N 3160 -220 3160 -180 {lab=q_up}
+C {lab_wire.sym} 3160 -200 0 1 {name=l66 sig_type=std_logic lab=q_up}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -150 0 0 {name=M20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3120 -150 3080 -150 {lab=clkb}
+C {lab_pin.sym} 3080 -150 0 0 {name=l67 sig_type=std_logic lab=clkb}
+N 3160 -150 3200 -150 {lab=vddd}
+C {lab_pin.sym} 3200 -150 0 1 {name=l68 sig_type=std_logic lab=vddd}
+N 3160 -120 3160 -80 {lab=q}
+C {lab_wire.sym} 3160 -100 0 1 {name=l69 sig_type=std_logic lab=q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 -50 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3120 -50 3080 -50 {lab=clk_s}
+C {lab_pin.sym} 3080 -50 0 0 {name=l70 sig_type=std_logic lab=clk_s}
+N 3160 -50 3200 -50 {lab=vss}
+C {lab_pin.sym} 3200 -50 0 1 {name=l71 sig_type=std_logic lab=vss}
+N 3160 -20 3160 20 {lab=q_down}
+C {lab_wire.sym} 3160 0 0 1 {name=l72 sig_type=std_logic lab=q_down}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 50 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3120 50 3080 50 {lab=mb}
+C {lab_pin.sym} 3080 50 0 0 {name=l73 sig_type=std_logic lab=mb}
+N 3160 50 3200 50 {lab=vss}
+C {lab_pin.sym} 3200 50 0 1 {name=l74 sig_type=std_logic lab=vss}
+N 3160 -280 3160 -310 {lab=vddd}
+C {lab_pin.sym} 3160 -310 0 1 {name=l75 sig_type=std_logic lab=vddd}
+N 3160 80 3160 110 {lab=vss}
+C {lab_pin.sym} 3160 110 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {both edges of q and qb driven
+without a fight; wide for
+delay matching} 3210 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -250 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3520 -250 3480 -250 {lab=qb}
+C {lab_pin.sym} 3480 -250 0 0 {name=l77 sig_type=std_logic lab=qb}
+N 3560 -250 3600 -250 {lab=vddd}
+C {lab_pin.sym} 3600 -250 0 1 {name=l78 sig_type=std_logic lab=vddd}
+N 3560 -220 3560 -180 {lab=q_keep_up}
+C {lab_wire.sym} 3560 -200 0 1 {name=l79 sig_type=std_logic lab=q_keep_up}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -150 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3520 -150 3480 -150 {lab=clk_s}
+C {lab_pin.sym} 3480 -150 0 0 {name=l80 sig_type=std_logic lab=clk_s}
+N 3560 -150 3600 -150 {lab=vddd}
+C {lab_pin.sym} 3600 -150 0 1 {name=l81 sig_type=std_logic lab=vddd}
+N 3560 -120 3560 -80 {lab=q}
+C {lab_wire.sym} 3560 -100 0 1 {name=l82 sig_type=std_logic lab=q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 -50 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3520 -50 3480 -50 {lab=clkb}
+C {lab_pin.sym} 3480 -50 0 0 {name=l83 sig_type=std_logic lab=clkb}
+N 3560 -50 3600 -50 {lab=vss}
+C {lab_pin.sym} 3600 -50 0 1 {name=l84 sig_type=std_logic lab=vss}
+N 3560 -20 3560 20 {lab=q_keep_down}
+C {lab_wire.sym} 3560 0 0 1 {name=l85 sig_type=std_logic lab=q_keep_down}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 50 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3520 50 3480 50 {lab=qb}
+C {lab_pin.sym} 3480 50 0 0 {name=l86 sig_type=std_logic lab=qb}
+N 3560 50 3600 50 {lab=vss}
+C {lab_pin.sym} 3600 50 0 1 {name=l87 sig_type=std_logic lab=vss}
+N 3560 -280 3560 -310 {lab=vddd}
+C {lab_pin.sym} 3560 -310 0 1 {name=l88 sig_type=std_logic lab=vddd}
+N 3560 80 3560 110 {lab=vss}
+C {lab_pin.sym} 3560 110 0 1 {name=l89 sig_type=std_logic lab=vss}
+T {minimum: holds q while clk_l
+is low; its clocks turn it off
+as the slave's turn on} 3610 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3940 -250 0 0 {name=M27 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3920 -250 3880 -250 {lab=m}
+C {lab_pin.sym} 3880 -250 0 0 {name=l90 sig_type=std_logic lab=m}
+N 3960 -250 4000 -250 {lab=vddd}
+C {lab_pin.sym} 4000 -250 0 1 {name=l91 sig_type=std_logic lab=vddd}
+N 3960 -220 3960 -180 {lab=qb_up}
+C {lab_wire.sym} 3960 -200 0 1 {name=l92 sig_type=std_logic lab=qb_up}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3940 -150 0 0 {name=M28 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3920 -150 3880 -150 {lab=clkb}
+C {lab_pin.sym} 3880 -150 0 0 {name=l93 sig_type=std_logic lab=clkb}
+N 3960 -150 4000 -150 {lab=vddd}
+C {lab_pin.sym} 4000 -150 0 1 {name=l94 sig_type=std_logic lab=vddd}
+N 3960 -120 3960 -80 {lab=qb}
+C {lab_wire.sym} 3960 -100 0 1 {name=l95 sig_type=std_logic lab=qb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3940 -50 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3920 -50 3880 -50 {lab=clk_s}
+C {lab_pin.sym} 3880 -50 0 0 {name=l96 sig_type=std_logic lab=clk_s}
+N 3960 -50 4000 -50 {lab=vss}
+C {lab_pin.sym} 4000 -50 0 1 {name=l97 sig_type=std_logic lab=vss}
+N 3960 -20 3960 20 {lab=qb_down}
+C {lab_wire.sym} 3960 0 0 1 {name=l98 sig_type=std_logic lab=qb_down}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3940 50 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3920 50 3880 50 {lab=m}
+C {lab_pin.sym} 3880 50 0 0 {name=l99 sig_type=std_logic lab=m}
+N 3960 50 4000 50 {lab=vss}
+C {lab_pin.sym} 4000 50 0 1 {name=l100 sig_type=std_logic lab=vss}
+N 3960 -280 3960 -310 {lab=vddd}
+C {lab_pin.sym} 3960 -310 0 1 {name=l101 sig_type=std_logic lab=vddd}
+N 3960 80 3960 110 {lab=vss}
+C {lab_pin.sym} 3960 110 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {as M19} 4010 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4240 -250 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4220 -250 4180 -250 {lab=q}
+C {lab_pin.sym} 4180 -250 0 0 {name=l103 sig_type=std_logic lab=q}
+N 4260 -250 4300 -250 {lab=vddd}
+C {lab_pin.sym} 4300 -250 0 1 {name=l104 sig_type=std_logic lab=vddd}
+N 4260 -220 4260 -180 {lab=qb_keep_up}
+C {lab_wire.sym} 4260 -200 0 1 {name=l105 sig_type=std_logic lab=qb_keep_up}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4240 -150 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4220 -150 4180 -150 {lab=clk_s}
+C {lab_pin.sym} 4180 -150 0 0 {name=l106 sig_type=std_logic lab=clk_s}
+N 4260 -150 4300 -150 {lab=vddd}
+C {lab_pin.sym} 4300 -150 0 1 {name=l107 sig_type=std_logic lab=vddd}
+N 4260 -120 4260 -80 {lab=qb}
+C {lab_wire.sym} 4260 -100 0 1 {name=l108 sig_type=std_logic lab=qb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4240 -50 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4220 -50 4180 -50 {lab=clkb}
+C {lab_pin.sym} 4180 -50 0 0 {name=l109 sig_type=std_logic lab=clkb}
+N 4260 -50 4300 -50 {lab=vss}
+C {lab_pin.sym} 4300 -50 0 1 {name=l110 sig_type=std_logic lab=vss}
+N 4260 -20 4260 20 {lab=qb_keep_down}
+C {lab_wire.sym} 4260 0 0 1 {name=l111 sig_type=std_logic lab=qb_keep_down}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4240 50 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4220 50 4180 50 {lab=q}
+C {lab_pin.sym} 4180 50 0 0 {name=l112 sig_type=std_logic lab=q}
+N 4260 50 4300 50 {lab=vss}
+C {lab_pin.sym} 4300 50 0 1 {name=l113 sig_type=std_logic lab=vss}
+N 4260 -280 4260 -310 {lab=vddd}
+C {lab_pin.sym} 4260 -310 0 1 {name=l114 sig_type=std_logic lab=vddd}
+N 4260 80 4260 110 {lab=vss}
+C {lab_pin.sym} 4260 110 0 1 {name=l115 sig_type=std_logic lab=vss}
+T {as M23} 4310 -270 0 0 0.15 0.15 {}
+T {q and qb switch together from one clock edge, and the gp and gn paths are alike, so an element turns on and off after the same delay} 3040 300 0 0 0.15 0.15 {}
+P 4 5 4520 -400 5300 -400 5300 620 4520 620 4520 -400 {dash=8}
+T {gate line buffers} 4540 -380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -250 0 0 {name=M35 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4620 -250 4580 -250 {lab=qb}
+C {lab_pin.sym} 4580 -250 0 0 {name=l116 sig_type=std_logic lab=qb}
+N 4660 -250 4700 -250 {lab=vddd}
+C {lab_pin.sym} 4700 -250 0 1 {name=l117 sig_type=std_logic lab=vddd}
+N 4660 -220 4660 -180 {lab=gp_mid}
+C {lab_wire.sym} 4660 -200 0 1 {name=l118 sig_type=std_logic lab=gp_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 -150 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4620 -150 4580 -150 {lab=qb}
+C {lab_pin.sym} 4580 -150 0 0 {name=l119 sig_type=std_logic lab=qb}
+N 4660 -150 4700 -150 {lab=vss}
+C {lab_pin.sym} 4700 -150 0 1 {name=l120 sig_type=std_logic lab=vss}
+N 4660 -280 4660 -310 {lab=vddd}
+C {lab_pin.sym} 4660 -310 0 1 {name=l121 sig_type=std_logic lab=vddd}
+N 4660 -120 4660 -90 {lab=vss}
+C {lab_pin.sym} 4660 -90 0 1 {name=l122 sig_type=std_logic lab=vss}
+T {light load on q and qb} 4710 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5040 -250 0 0 {name=M37 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5020 -250 4980 -250 {lab=gp_mid}
+C {lab_pin.sym} 4980 -250 0 0 {name=l123 sig_type=std_logic lab=gp_mid}
+N 5060 -250 5100 -250 {lab=vddd}
+C {lab_pin.sym} 5100 -250 0 1 {name=l124 sig_type=std_logic lab=vddd}
+N 5060 -220 5060 -180 {lab=gp_drive}
+C {lab_wire.sym} 5060 -200 0 1 {name=l125 sig_type=std_logic lab=gp_drive}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 -150 0 0 {name=M38 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5020 -150 4980 -150 {lab=gp_mid}
+C {lab_pin.sym} 4980 -150 0 0 {name=l126 sig_type=std_logic lab=gp_mid}
+N 5060 -150 5100 -150 {lab=vss}
+C {lab_pin.sym} 5100 -150 0 1 {name=l127 sig_type=std_logic lab=vss}
+N 5060 -280 5060 -310 {lab=vddd}
+C {lab_pin.sym} 5060 -310 0 1 {name=l128 sig_type=std_logic lab=vddd}
+N 5060 -120 5060 -90 {lab=vss}
+C {lab_pin.sym} 5060 -90 0 1 {name=l129 sig_type=std_logic lab=vss}
+T {drives the 7 um of
+output stage gates} 5110 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 210 0 0 {name=M39 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4620 210 4580 210 {lab=q}
+C {lab_pin.sym} 4580 210 0 0 {name=l130 sig_type=std_logic lab=q}
+N 4660 210 4700 210 {lab=vddd}
+C {lab_pin.sym} 4700 210 0 1 {name=l131 sig_type=std_logic lab=vddd}
+N 4660 240 4660 280 {lab=gn_mid}
+C {lab_wire.sym} 4660 260 0 1 {name=l132 sig_type=std_logic lab=gn_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 310 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4620 310 4580 310 {lab=q}
+C {lab_pin.sym} 4580 310 0 0 {name=l133 sig_type=std_logic lab=q}
+N 4660 310 4700 310 {lab=vss}
+C {lab_pin.sym} 4700 310 0 1 {name=l134 sig_type=std_logic lab=vss}
+N 4660 180 4660 150 {lab=vddd}
+C {lab_pin.sym} 4660 150 0 1 {name=l135 sig_type=std_logic lab=vddd}
+N 4660 340 4660 370 {lab=vss}
+C {lab_pin.sym} 4660 370 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {as M35} 4710 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5040 210 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5020 210 4980 210 {lab=gn_mid}
+C {lab_pin.sym} 4980 210 0 0 {name=l137 sig_type=std_logic lab=gn_mid}
+N 5060 210 5100 210 {lab=vddd}
+C {lab_pin.sym} 5100 210 0 1 {name=l138 sig_type=std_logic lab=vddd}
+N 5060 240 5060 280 {lab=gn_drive}
+C {lab_wire.sym} 5060 260 0 1 {name=l139 sig_type=std_logic lab=gn_drive}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 310 0 0 {name=M42 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5020 310 4980 310 {lab=gn_mid}
+C {lab_pin.sym} 4980 310 0 0 {name=l140 sig_type=std_logic lab=gn_mid}
+N 5060 310 5100 310 {lab=vss}
+C {lab_pin.sym} 5100 310 0 1 {name=l141 sig_type=std_logic lab=vss}
+N 5060 180 5060 150 {lab=vddd}
+C {lab_pin.sym} 5060 150 0 1 {name=l142 sig_type=std_logic lab=vddd}
+N 5060 340 5060 370 {lab=vss}
+C {lab_pin.sym} 5060 370 0 1 {name=l143 sig_type=std_logic lab=vss}
+T {as M37} 5110 190 0 0 0.15 0.15 {}
+P 4 5 5320 -400 6300 -400 6300 620 5320 620 5320 -400 {dash=8}
+T {high-crossing output stages} 5340 -380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5440 -250 0 0 {name=M43 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5420 -250 5380 -250 {lab=gp_drive}
+C {lab_pin.sym} 5380 -250 0 0 {name=l144 sig_type=std_logic lab=gp_drive}
+N 5460 -250 5500 -250 {lab=vddd}
+C {lab_pin.sym} 5500 -250 0 1 {name=l145 sig_type=std_logic lab=vddd}
+N 5460 -220 5460 -180 {lab=gp}
+C {lab_wire.sym} 5460 -200 0 1 {name=l146 sig_type=std_logic lab=gp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5440 -150 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5420 -150 5380 -150 {lab=gp_drive}
+C {lab_pin.sym} 5380 -150 0 0 {name=l147 sig_type=std_logic lab=gp_drive}
+N 5460 -150 5500 -150 {lab=vss}
+C {lab_pin.sym} 5500 -150 0 1 {name=l148 sig_type=std_logic lab=vss}
+N 5460 -280 5460 -310 {lab=vddd}
+C {lab_pin.sym} 5460 -310 0 1 {name=l149 sig_type=std_logic lab=vddd}
+N 5460 -120 5460 -90 {lab=vlow}
+C {lab_pin.sym} 5460 -90 0 1 {name=l150 sig_type=std_logic lab=vlow}
 T {fast pull-up to vddd: a
-16-gate line with 37 fF
-wire rises in about 100 ps} 3530 -150 0 0 0.15 0.15 {}
-T {slow pull-down to vlow: the
-lines cross near 1.05 V at tt,
-so both switches conduct
-through the change} 3530 45 0 0 0.15 0.15 {}
-T {pmos half of the pull-down:
-takes the first part of the
-fall, where vddd - vlow
-leaves the nmos weak
-at ss_cold} 3780 110 0 0 0.15 0.15 {}
-T {as the gp pull-up} 3530 490 0 0 0.15 0.15 {}
-T {as the gp pull-down} 3530 685 0 0 0.15 0.15 {}
-T {as the gp pull-down} 3850 490 0 0 0.15 0.15 {}
-T {clock inverter} -60 -310 0 0 0.4 0.4 {}
-T {master latch} 370 -310 0 0 0.4 0.4 {}
-T {slave latch} 1530 -310 0 0 0.4 0.4 {}
-T {phase splitter} 2630 -310 0 0 0.4 0.4 {}
-T {high-crossing driver} 3290 -310 0 0 0.4 0.4 {}
-T {set and clear} -160 280 0 0 0.3 0.3 {}
-N 20 -150 20 -200 {lab=vddd}
-N 20 -90 20 70 {lab=clkb}
-N 20 130 20 200 {lab=vss}
-N 20 -120 110 -120 {lab=vddd}
-N 110 -120 110 -200 {lab=vddd}
-N 20 100 110 100 {lab=vss}
-N 110 100 110 200 {lab=vss}
-N -20 -120 -40 -120 {lab=clk_l}
-N -40 -120 -40 100 {lab=clk_l}
-N -40 100 -20 100 {lab=clk_l}
-N -160 -60 -40 -60 {lab=clk_l}
-N 20 -60 200 -60 {lab=clkb}
-N 530 -100 500 -100 {lab=d}
-N 500 -100 500 40 {lab=d}
-N 500 40 530 40 {lab=d}
-N 590 -100 620 -100 {lab=master}
-N 620 -100 620 40 {lab=master}
-N 620 40 590 40 {lab=master}
-N 560 -100 560 -200 {lab=vddd}
-N 560 40 560 200 {lab=vss}
-N 400 -60 500 -60 {lab=d}
-N 860 -150 860 -200 {lab=vddd}
-N 1180 -150 1180 -200 {lab=vddd}
-N 860 -90 860 -30 {lab=master_b}
-N 860 -60 1180 -60 {lab=master_b}
-N 1180 -60 1180 -90 {lab=master_b}
-N 860 30 860 90 {lab=master_tail}
-N 860 150 860 200 {lab=vss}
-N 860 -120 950 -120 {lab=vddd}
-N 950 -120 950 -200 {lab=vddd}
-N 1180 -120 1270 -120 {lab=vddd}
-N 1270 -120 1270 -200 {lab=vddd}
-N 860 0 950 0 {lab=vss}
-N 950 0 950 200 {lab=vss}
-N 860 120 950 120 {lab=vss}
-N 820 -120 800 -120 {lab=master}
-N 800 -120 800 0 {lab=master}
-N 800 0 820 0 {lab=master}
-N 1140 -120 1120 -120 {lab=clrb}
-N 820 120 800 120 {lab=clrb}
-N 620 -60 800 -60 {lab=master}
-N 1380 490 1380 440 {lab=vddd}
-N 1060 490 1060 440 {lab=vddd}
-N 1380 550 1380 610 {lab=master_keep}
-N 1380 580 1060 580 {lab=master_keep}
-N 1060 580 1060 550 {lab=master_keep}
-N 1380 670 1380 730 {lab=keep_tail}
-N 1380 790 1380 840 {lab=vss}
-N 1380 520 1290 520 {lab=vddd}
-N 1290 520 1290 440 {lab=vddd}
-N 1060 520 970 520 {lab=vddd}
-N 970 520 970 440 {lab=vddd}
-N 1380 640 1290 640 {lab=vss}
-N 1290 640 1290 840 {lab=vss}
-N 1380 760 1290 760 {lab=vss}
-N 1420 520 1440 520 {lab=master_b}
-N 1440 520 1440 640 {lab=master_b}
-N 1440 640 1420 640 {lab=master_b}
-N 1100 520 1120 520 {lab=setb}
-N 1420 760 1440 760 {lab=setb}
-N 730 540 700 540 {lab=master}
-N 700 540 700 680 {lab=master}
-N 700 680 730 680 {lab=master}
-N 790 540 820 540 {lab=master_keep}
-N 820 540 820 680 {lab=master_keep}
-N 820 680 790 680 {lab=master_keep}
-N 760 540 760 440 {lab=vddd}
-N 760 680 760 840 {lab=vss}
-N 700 -60 700 540 {lab=master}
-N 1060 580 820 580 {lab=master_keep}
-N 1180 -60 1440 -60 {lab=master_b}
-N 1440 -60 1440 520 {lab=master_b}
-N 1650 -100 1620 -100 {lab=master_b}
-N 1620 -100 1620 40 {lab=master_b}
-N 1620 40 1650 40 {lab=master_b}
-N 1710 -100 1740 -100 {lab=slave}
-N 1740 -100 1740 40 {lab=slave}
-N 1740 40 1710 40 {lab=slave}
-N 1680 -100 1680 -200 {lab=vddd}
-N 1680 40 1680 200 {lab=vss}
-N 1440 -60 1620 -60 {lab=master_b}
-N 1980 -150 1980 -200 {lab=vddd}
-N 2300 -150 2300 -200 {lab=vddd}
-N 1980 -90 1980 -30 {lab=q}
-N 1980 -60 2300 -60 {lab=q}
-N 2300 -60 2300 -90 {lab=q}
-N 1980 30 1980 90 {lab=q_tail}
-N 1980 150 1980 200 {lab=vss}
-N 1980 -120 2070 -120 {lab=vddd}
-N 2070 -120 2070 -200 {lab=vddd}
-N 2300 -120 2390 -120 {lab=vddd}
-N 2390 -120 2390 -200 {lab=vddd}
-N 1980 0 2070 0 {lab=vss}
-N 2070 0 2070 200 {lab=vss}
-N 1980 120 2070 120 {lab=vss}
-N 1940 -120 1920 -120 {lab=slave}
-N 1920 -120 1920 0 {lab=slave}
-N 1920 0 1940 0 {lab=slave}
-N 2260 -120 2240 -120 {lab=setb}
-N 1940 120 1920 120 {lab=setb}
-N 1740 -60 1920 -60 {lab=slave}
-N 2480 490 2480 440 {lab=vddd}
-N 2160 490 2160 440 {lab=vddd}
-N 2480 550 2480 610 {lab=slave_keep}
-N 2480 580 2160 580 {lab=slave_keep}
-N 2160 580 2160 550 {lab=slave_keep}
-N 2480 670 2480 730 {lab=slave_tail}
-N 2480 790 2480 840 {lab=vss}
-N 2480 520 2390 520 {lab=vddd}
-N 2390 520 2390 440 {lab=vddd}
-N 2160 520 2070 520 {lab=vddd}
-N 2070 520 2070 440 {lab=vddd}
-N 2480 640 2390 640 {lab=vss}
-N 2390 640 2390 840 {lab=vss}
-N 2480 760 2390 760 {lab=vss}
-N 2520 520 2540 520 {lab=q}
-N 2540 520 2540 640 {lab=q}
-N 2540 640 2520 640 {lab=q}
-N 2200 520 2220 520 {lab=clrb}
-N 2520 760 2540 760 {lab=clrb}
-N 1850 540 1820 540 {lab=slave}
-N 1820 540 1820 680 {lab=slave}
-N 1820 680 1850 680 {lab=slave}
-N 1910 540 1940 540 {lab=slave_keep}
-N 1940 540 1940 680 {lab=slave_keep}
-N 1940 680 1910 680 {lab=slave_keep}
-N 1880 540 1880 440 {lab=vddd}
-N 1880 680 1880 840 {lab=vss}
-N 1820 -60 1820 540 {lab=slave}
-N 2160 580 1940 580 {lab=slave_keep}
-N 2300 -60 2540 -60 {lab=q}
-N 2540 -60 2540 520 {lab=q}
-N 2680 -150 2680 -200 {lab=vddd}
-N 2680 -90 2680 70 {lab=qb}
-N 2680 130 2680 200 {lab=vss}
-N 2680 -120 2770 -120 {lab=vddd}
-N 2770 -120 2770 -200 {lab=vddd}
-N 2680 100 2770 100 {lab=vss}
-N 2770 100 2770 200 {lab=vss}
-N 2640 -120 2620 -120 {lab=q}
-N 2620 -120 2620 100 {lab=q}
-N 2620 100 2640 100 {lab=q}
-N 2540 -60 2620 -60 {lab=q}
-N 2990 -100 2960 -100 {lab=qb}
-N 2960 -100 2960 40 {lab=qb}
-N 2960 40 2990 40 {lab=qb}
-N 3050 -100 3080 -100 {lab=gp_drive}
-N 3080 -100 3080 40 {lab=gp_drive}
-N 3080 40 3050 40 {lab=gp_drive}
-N 3020 -100 3020 -200 {lab=vddd}
-N 3020 40 3020 200 {lab=vss}
-N 2680 -60 2960 -60 {lab=qb}
-N 2980 490 2980 440 {lab=vddd}
-N 2980 550 2980 710 {lab=gn_drive}
-N 2980 770 2980 840 {lab=vss}
-N 2980 520 3070 520 {lab=vddd}
-N 3070 520 3070 440 {lab=vddd}
-N 2980 740 3070 740 {lab=vss}
-N 3070 740 3070 840 {lab=vss}
-N 2940 520 2920 520 {lab=qb}
-N 2920 520 2920 740 {lab=qb}
-N 2920 740 2940 740 {lab=qb}
-N 2920 -60 2920 580 {lab=qb}
-N 3420 -150 3420 -200 {lab=vddd}
-N 3420 -120 3510 -120 {lab=vddd}
-N 3510 -120 3510 -200 {lab=vddd}
-N 3420 -90 3420 -10 {lab=gp}
-N 3380 -120 3360 -120 {lab=gp_drive}
-N 3360 -120 3360 20 {lab=gp_drive}
-N 3360 20 3380 20 {lab=gp_drive}
-N 3420 20 3510 20 {lab=vss}
-N 3420 50 3420 90 {lab=vlow}
-N 3690 80 3650 80 {lab=gp}
-N 3650 80 3650 -60 {lab=gp}
-N 3720 80 3720 -20 {lab=vddd}
-N 3420 -60 3980 -60 {lab=gp}
-N 3420 490 3420 440 {lab=vddd}
-N 3420 520 3510 520 {lab=vddd}
-N 3510 520 3510 440 {lab=vddd}
-N 3420 550 3420 630 {lab=gn}
-N 3380 520 3360 520 {lab=gn_drive}
-N 3360 520 3360 660 {lab=gn_drive}
-N 3360 660 3380 660 {lab=gn_drive}
-N 3420 660 3510 660 {lab=vss}
-N 3420 690 3420 730 {lab=vlow}
-N 3740 490 3740 470 {lab=vlow}
-N 3740 520 3830 520 {lab=vddd}
-N 3830 520 3830 440 {lab=vddd}
-N 3740 550 3740 580 {lab=gn}
-N 3420 580 3980 580 {lab=gn}
-N 3700 520 3680 520 {lab=gp_drive}
-N 3080 -60 3360 -60 {lab=gp_drive}
-N 2980 580 3360 580 {lab=gn_drive}
-N 3280 -60 3280 320 {lab=gp_drive}
-N 3280 320 3680 320 {lab=gp_drive}
-N 3680 320 3680 520 {lab=gp_drive}
-N 3720 120 3720 360 {lab=gn_drive}
-N 3720 360 3300 360 {lab=gn_drive}
-N 3300 360 3300 580 {lab=gn_drive}
-N 3980 -60 4100 -60 {lab=gp}
-N 3980 580 4100 580 {lab=gn}
-N 3750 80 4120 80 {lab=vlow}
-N -160 -200 3510 -200 {lab=vddd}
-N -160 200 560 200 {lab=vss}
-N 860 200 950 200 {lab=vss}
-N 1980 200 2070 200 {lab=vss}
-N 2680 200 2770 200 {lab=vss}
-N 760 440 1380 440 {lab=vddd}
-N 1880 440 2480 440 {lab=vddd}
-N 2980 440 3070 440 {lab=vddd}
-N 3420 440 3510 440 {lab=vddd}
-N 760 840 3070 840 {lab=vss}
-C {iopin.sym} -160 -200 0 1 {name=p1 lab=vddd}
-C {iopin.sym} -160 200 0 1 {name=p2 lab=vss}
-C {iopin.sym} 4120 80 0 0 {name=p3 lab=vlow}
-C {ipin.sym} -160 -60 0 0 {name=p4 lab=clk_l}
-C {ipin.sym} 400 -60 0 0 {name=p5 lab=d}
-C {ipin.sym} -100 340 0 0 {name=p6 lab=setb}
-C {ipin.sym} -100 380 0 0 {name=p7 lab=clrb}
-C {opin.sym} 4100 -60 0 0 {name=p8 lab=gp}
-C {opin.sym} 4100 580 0 0 {name=p9 lab=gn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 -60 0 1 {name=l1 sig_type=std_logic lab=clkb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 20 1 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -80 3 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 560 -60 0 1 {name=l2 sig_type=std_logic lab=clk_l}
-C {lab_pin.sym} 560 0 0 0 {name=l3 sig_type=std_logic lab=clkb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -120 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -120 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 120 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 860 75 0 1 {name=l4 sig_type=std_logic lab=master_tail}
-C {lab_pin.sym} 1120 -120 0 0 {name=l5 sig_type=std_logic lab=clrb}
-C {lab_pin.sym} 800 120 0 0 {name=l6 sig_type=std_logic lab=clrb}
-C {lab_wire.sym} 650 -60 0 1 {name=l7 sig_type=std_logic lab=master}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 1 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 520 0 1 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 640 0 1 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 760 0 1 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 1380 715 0 0 {name=l8 sig_type=std_logic lab=keep_tail}
-C {lab_pin.sym} 1120 520 0 1 {name=l9 sig_type=std_logic lab=setb}
-C {lab_pin.sym} 1440 760 0 1 {name=l10 sig_type=std_logic lab=setb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 660 3 1 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 560 1 1 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 580 0 0 {name=l11 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 760 640 0 1 {name=l12 sig_type=std_logic lab=clk_l}
-C {lab_wire.sym} 900 580 0 1 {name=l13 sig_type=std_logic lab=master_keep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 20 1 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -80 3 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 -60 0 1 {name=l14 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 1680 0 0 0 {name=l15 sig_type=std_logic lab=clk_l}
-C {lab_wire.sym} 1250 -60 0 1 {name=l16 sig_type=std_logic lab=master_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -120 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -120 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 0 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 120 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 1980 75 0 1 {name=l17 sig_type=std_logic lab=q_tail}
-C {lab_pin.sym} 2240 -120 0 0 {name=l18 sig_type=std_logic lab=setb}
-C {lab_pin.sym} 1920 120 0 0 {name=l19 sig_type=std_logic lab=setb}
-C {lab_wire.sym} 1760 -60 0 1 {name=l20 sig_type=std_logic lab=slave}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 520 0 1 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 520 0 1 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 640 0 1 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 760 0 1 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 2480 715 0 0 {name=l21 sig_type=std_logic lab=slave_tail}
-C {lab_pin.sym} 2220 520 0 1 {name=l22 sig_type=std_logic lab=clrb}
-C {lab_pin.sym} 2540 760 0 1 {name=l23 sig_type=std_logic lab=clrb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 660 3 1 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 560 1 1 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1880 580 0 0 {name=l24 sig_type=std_logic lab=clk_l}
-C {lab_pin.sym} 1880 640 0 1 {name=l25 sig_type=std_logic lab=clkb}
-C {lab_wire.sym} 2000 580 0 1 {name=l26 sig_type=std_logic lab=slave_keep}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2660 -120 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2660 100 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 2420 -60 0 1 {name=l27 sig_type=std_logic lab=q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3020 20 1 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3020 -80 3 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -60 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 0 0 0 {name=l29 sig_type=std_logic lab=vddd}
-C {lab_wire.sym} 2750 -60 0 1 {name=l30 sig_type=std_logic lab=qb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 520 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 740 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -120 0 0 {name=M33 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 20 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3510 20 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3420 90 0 1 {name=l32 sig_type=std_logic lab=vlow}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3720 100 1 1 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 -20 0 1 {name=l33 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 520 0 0 {name=M36 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 660 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3510 660 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3420 730 0 1 {name=l35 sig_type=std_logic lab=vlow}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3720 520 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3740 470 0 1 {name=l36 sig_type=std_logic lab=vlow}
-C {lab_wire.sym} 3310 -60 0 1 {name=l37 sig_type=std_logic lab=gp_drive}
-C {lab_wire.sym} 3100 580 0 1 {name=l38 sig_type=std_logic lab=gn_drive}
-C {lab_wire.sym} 860 200 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1680 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1980 200 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 2680 200 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3020 200 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 760 440 0 1 {name=l44 sig_type=std_logic lab=vddd}
-C {lab_wire.sym} 1880 440 0 1 {name=l45 sig_type=std_logic lab=vddd}
-C {lab_wire.sym} 2980 440 0 1 {name=l46 sig_type=std_logic lab=vddd}
-C {lab_wire.sym} 3420 440 0 1 {name=l47 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} 3830 440 0 1 {name=l48 sig_type=std_logic lab=vddd}
-C {lab_wire.sym} 760 840 0 1 {name=l49 sig_type=std_logic lab=vss}
+16-gate line rises in
+about 0.1 ns} 5510 -270 0 0 0.15 0.15 {}
+T {slow pull-down to vlow,
+so the lines cross high} 5510 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5900 -150 0 0 {name=M45 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5880 -150 5840 -150 {lab=gn_drive}
+C {lab_pin.sym} 5840 -150 0 0 {name=l151 sig_type=std_logic lab=gn_drive}
+N 5920 -150 5960 -150 {lab=vddd}
+C {lab_pin.sym} 5960 -150 0 1 {name=l152 sig_type=std_logic lab=vddd}
+N 5920 -180 5920 -210 {lab=gp}
+C {lab_pin.sym} 5920 -210 0 1 {name=l153 sig_type=std_logic lab=gp}
+N 5920 -120 5920 -90 {lab=vlow}
+C {lab_pin.sym} 5920 -90 0 1 {name=l154 sig_type=std_logic lab=vlow}
+T {pmos half of the pull-down,
+taking the first part of the
+fall from the other path's
+early edge; the lines cross
+near 1.07 V at tt} 5970 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5440 210 0 0 {name=M46 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5420 210 5380 210 {lab=gn_drive}
+C {lab_pin.sym} 5380 210 0 0 {name=l155 sig_type=std_logic lab=gn_drive}
+N 5460 210 5500 210 {lab=vddd}
+C {lab_pin.sym} 5500 210 0 1 {name=l156 sig_type=std_logic lab=vddd}
+N 5460 240 5460 280 {lab=gn}
+C {lab_wire.sym} 5460 260 0 1 {name=l157 sig_type=std_logic lab=gn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5440 310 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5420 310 5380 310 {lab=gn_drive}
+C {lab_pin.sym} 5380 310 0 0 {name=l158 sig_type=std_logic lab=gn_drive}
+N 5460 310 5500 310 {lab=vss}
+C {lab_pin.sym} 5500 310 0 1 {name=l159 sig_type=std_logic lab=vss}
+N 5460 180 5460 150 {lab=vddd}
+C {lab_pin.sym} 5460 150 0 1 {name=l160 sig_type=std_logic lab=vddd}
+N 5460 340 5460 370 {lab=vlow}
+C {lab_pin.sym} 5460 370 0 1 {name=l161 sig_type=std_logic lab=vlow}
+T {as M43} 5510 190 0 0 0.15 0.15 {}
+T {as M44} 5510 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5900 310 0 0 {name=M48 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5880 310 5840 310 {lab=gp_drive}
+C {lab_pin.sym} 5840 310 0 0 {name=l162 sig_type=std_logic lab=gp_drive}
+N 5920 310 5960 310 {lab=vddd}
+C {lab_pin.sym} 5960 310 0 1 {name=l163 sig_type=std_logic lab=vddd}
+N 5920 280 5920 250 {lab=gn}
+C {lab_pin.sym} 5920 250 0 1 {name=l164 sig_type=std_logic lab=gn}
+N 5920 340 5920 370 {lab=vlow}
+C {lab_pin.sym} 5920 370 0 1 {name=l165 sig_type=std_logic lab=vlow}
+T {as M45} 5970 290 0 0 0.15 0.15 {}
