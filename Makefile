@@ -66,7 +66,7 @@ build/model/Vharness: $(MODEL_SOURCES) | build
 # layout
 # Each script writes its own folder of Magic cells under build/layout, so the
 # three can run side by side.
-LAYOUTS := core driver clkbuf
+LAYOUTS := core driver clkbuf bias
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -74,6 +74,13 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl | build
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout_$*.log 2>&1
 	test -s $@ || { tail -n 20 build/layout_$*.log; false; }
+
+# Magic writes the bias's rppd resistors without their EXTBlock
+build/layout/bias.gds: layout/bias.tcl layout/paint.tcl layout/extblock.py | build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout_bias.log 2>&1
+	test -s $@ || { tail -n 20 build/layout_bias.log; false; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # top-level wire loads from the floorplan, for every deck that holds the drivers
 build/wires.spice: layout/floorplan.py $(LAYOUTS:%=build/layout/%.gds)
