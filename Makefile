@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := bias unit switch driver clkbuf
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists logic model flow stimulus layout hold test pytest rules signoff-core signoff-driver signoff-clkbuf signoff-macro clean
+.PHONY: all netlists logic model flow stimulus layout hold test pytest rules signoff-core signoff-driver signoff-clkbuf signoff-bias signoff-macro clean
 all: netlists netlist/core.spice logic model stimulus layout build/wires.spice
 
 # leaf cells
@@ -105,10 +105,10 @@ build:
 hold: all
 	signoff sim signoff/iritxdac.toml hold --corner tt,ss_cold,ff_hot --out build/hold
 
-# The tests, the rule check, the hold bench and the four configurations run
+# The tests, the rule check, the hold bench and the five configurations run
 # side by side, each target's output printed whole when it ends.
 test: all
-	$(MAKE) --output-sync=target -j7 pytest rules hold signoff-core signoff-driver signoff-clkbuf signoff-macro
+	$(MAKE) --output-sync=target -j8 pytest rules hold signoff-core signoff-driver signoff-clkbuf signoff-bias signoff-macro
 
 pytest: all
 	$(PYTHON) -m pytest -q -n auto tests
@@ -124,6 +124,9 @@ signoff-driver: all
 
 signoff-clkbuf: all
 	signoff run signoff/clkbuf.toml
+
+signoff-bias: all
+	signoff run signoff/bias.toml
 
 signoff-macro: all
 	signoff run signoff/iritxdac.toml

@@ -110,6 +110,7 @@ xdriver15 vddd 0 vlow clk_l data set15 clear15 gp15 gn15 driver
 xdriver16 vddd 0 vlow clk_l data set16 clear16 gp16 gn16 driver
 xdriver17 vddd 0 vlow clk_l data set17 clear17 gp17 gn17 driver
 xdriver18 vddd 0 vlow clk_l data set18 clear18 gp18 gn18 driver
+xbias_wires 0 vbn vcn ivlow vddd 0 bias_wires
 xwires 0 clk_l vlow gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 wires rails={driver_rails}
 
 xcore outp outn vbn vcn 0 gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 core

@@ -41,6 +41,7 @@ xsdrv15 vddd 0 svlow 0 0 vddd 0 sgp15 sgn15 driver
 xsdrv16 vddd 0 svlow 0 0 vddd 0 sgp16 sgn16 driver
 xsdrv17 vddd 0 svlow 0 0 vddd 0 sgp17 sgn17 driver
 xsdrv18 vddd 0 svlow 0 0 vddd 0 sgp18 sgn18 driver
+xsbias_wires 0 svbn svcn sivlow vddd 0 bias_wires
 xswires 0 sclk_l svlow sgp0 sgn0 sgp1 sgn1 sgp2 sgn2 sgp3 sgn3 sgp4 sgn4 sgp5 sgn5 sgp6 sgn6 sgp7 sgn7 sgp8 sgn8 sgp9 sgn9 sgp10 sgn10 sgp11 sgn11 sgp12 sgn12 sgp13 sgn13 sgp14 sgn14 sgp15 sgn15 sgp16 sgn16 sgp17 sgn17 sgp18 sgn18 wires rails={driver_rails}
 
 * reltol 1e-3 and KLU take half off this run; at tt the wake figure moved

@@ -19,6 +19,14 @@ CLKBUF_GAP = 1.0
 AREA = {"metal1": 35.015, "metal2": 18.180, "metal3": 11.994, "metal4": 8.948, "metal5": 7.136}
 FRINGE = {"metal1": 39.585, "metal2": 34.798, "metal3": 31.352, "metal4": 29.083, "metal5": 27.527}
 
+# bias above the core, its vbn, vcn and vss pins over the core's
+BIAS_CHANNEL = 4.0
+BIAS_STRAPS = {"vbn": 0.8, "vcn": 0.8, "vss": 0.6}
+# ivlow, en and fast down the right side of the bias and the core on metal3
+SIDE_LAYER = "metal3"
+SIDE_WIDTH = 0.3
+SIDE_GAP = 1.0
+
 # gate lines: metal5 down from the core, a metal4 jog in the channel
 GATE_WIDTH = 0.3
 # clk_l and vlow from the clock buffer to the row's end on metal3
@@ -84,8 +92,8 @@ def pin(cell, name):
         raise FloorplanError(f"{cell['path']}: no pin {name}") from None
 
 
-def plan(core, driver, clkbuf):
-    core_left, core_bottom, core_right, _ = core["box"]
+def plan(core, driver, clkbuf, bias):
+    core_left, core_bottom, core_right, core_top = core["box"]
     driver_left, driver_bottom, driver_right, driver_top = driver["box"]
     if driver_right - driver_left > PITCH + 1e-6:
         raise FloorplanError(f"the driver is {driver_right - driver_left:.3f} um wide, over its {PITCH} um pitch")
@@ -120,7 +128,45 @@ def plan(core, driver, clkbuf):
         length = abs(clkbuf_x + x_from - row_right) + abs(clkbuf_y + y_from - (row_bottom - driver_bottom + y_to))
         capacitance = length * farads_per_um(JUMPER_LAYER, JUMPER_WIDTH[net])
         jumpers.append((net, length, capacitance, CELLS * PITCH, CELLS * DRIVER_WIRING[net]))
-    return {"row": (row_left, row_bottom, row_right), "clkbuf_left": clkbuf_left, "lines": lines, "jumpers": jumpers}
+
+    # bias: its pins straight over the core's, a channel above the core
+    bias_x = pin(core, "vbn")[0] - pin(bias, "vbn")[0]
+    for net in BIAS_STRAPS:
+        offset = pin(core, net)[0] - pin(bias, net)[0]
+        if abs(offset - bias_x) > 1e-3:
+            raise FloorplanError(f"the bias's {net} pin is {offset - bias_x:+.3f} um off the core's when vbn is aligned")
+    bias_y = core_top + BIAS_CHANNEL - bias["box"][1]
+    straps = []
+    for net, width in BIAS_STRAPS.items():
+        length = bias_y + bias["box"][1] - core_top
+        straps.append((net, length, length * farads_per_um("metal4", width)))
+
+    # ivlow and en out of the bias's right edge, down its right side and the core's
+    # and across to the clock buffer's bottom edge; fast down to the driver row's
+    # bottom, where ctrl takes it on its right edge
+    side_x = max(bias_x + bias["box"][2], core_right) + SIDE_GAP
+    side = []
+    for net, target in (("ivlow", "clkbuf"), ("en", "clkbuf"), ("fast", "row")):
+        x_from, y_from = pin(bias, net)
+        x_from += bias_x
+        y_from += bias_y
+        if target == "clkbuf":
+            x_to, y_to = pin(clkbuf, net)
+            x_to += clkbuf_x
+            y_to += clkbuf_y
+            length = abs(side_x - x_from) + abs(y_from - (row_bottom - SIDE_GAP)) + abs(x_to - side_x) + abs(y_to - (row_bottom - SIDE_GAP))
+        else:
+            length = abs(side_x - x_from) + abs(y_from - row_bottom)
+        side.append((net, length, length * farads_per_um(SIDE_LAYER, SIDE_WIDTH)))
+    return {
+        "row": (row_left, row_bottom, row_right),
+        "clkbuf_left": clkbuf_left,
+        "lines": lines,
+        "jumpers": jumpers,
+        "bias": (bias_x, bias_y),
+        "straps": straps,
+        "side": side,
+    }
 
 
 def netlist(floorplan):
@@ -138,6 +184,16 @@ def netlist(floorplan):
     for name, channel, jog, capacitance in sorted(floorplan["lines"], key=lambda line: (int(line[0][2:]), line[0][:2] == "gn")):
         out.append(f"c{name} {name} vss {capacitance * 1e15:.3f}f")
     out.append(".ends wires")
+    out.append("")
+    out.append("* the bias's wires: vbn, vcn and vss straight down to the core, ivlow, en and fast down the right side")
+    out.append(".subckt bias_wires vss vbn vcn ivlow en fast")
+    for net, length, capacitance in floorplan["straps"]:
+        if net != "vss":
+            out.append(f"c{net} {net} vss {capacitance * 1e15:.3f}f")
+    for net, length, capacitance in floorplan["side"]:
+        out.append(f"* {net}: {length:.1f} um")
+        out.append(f"c{net} {net} vss {capacitance * 1e15:.3f}f")
+    out.append(".ends bias_wires")
     return "\n".join(out) + "\n"
 
 
@@ -155,6 +211,10 @@ def table(floorplan):
         out.append(f"| {net} | {rail:.1f} um along the row inside the drivers, {length:.1f} um from the clock buffer ({capacitance * 1e15:.2f} fF) |")
     total = [line[1] + line[2] for line in floorplan["lines"]]
     out.append(f"| gate lines | {min(total):.1f} to {max(total):.1f} um, jogs {min(jogs):.1f} to {max(jogs):.1f} um |")
+    bias_x, bias_y = floorplan["bias"]
+    out.append(f"| bias | origin at x = {bias_x:.2f}, y = {bias_y:.2f} um in the core's coordinates |")
+    for net, length, capacitance in floorplan["straps"] + floorplan["side"]:
+        out.append(f"| {net} | {length:.1f} um ({capacitance * 1e15:.2f} fF) |")
     return "\n".join(out) + "\n"
 
 
@@ -163,10 +223,11 @@ def main(argv=None):
     parser.add_argument("core")
     parser.add_argument("driver")
     parser.add_argument("clkbuf")
+    parser.add_argument("bias")
     parser.add_argument("--table", action="store_true", help="print the floorplan as a Markdown table instead")
     arguments = parser.parse_args(argv)
     try:
-        floorplan = plan(read_cell(arguments.core), read_cell(arguments.driver), read_cell(arguments.clkbuf))
+        floorplan = plan(*(read_cell(path) for path in (arguments.core, arguments.driver, arguments.clkbuf, arguments.bias)))
     except FloorplanError as error:
         print(f"floorplan: {error}", file=sys.stderr)
         return 2

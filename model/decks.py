@@ -32,6 +32,7 @@ xref vdda iref refsource
 xbias vdda vddd 0 iref en fast vbn vcn ivlow bias
 xclkbuf vddd 0 clk en ivlow clk_l vlow clkbuf
 xcore outp outn vbn vcn 0 {gates} core
+xbias_wires 0 vbn vcn ivlow en fast bias_wires
 
 * loads, sensed between the resistor and the pin
 xrp loadp vdda 0 rppd w=20e-6 l=3.58e-6 b=0

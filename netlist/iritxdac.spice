@@ -30,5 +30,6 @@ xdrv17 vddd vss vlow clk_l b2 vddd en gp17 gn17 driver
 xdrv18 vddd vss vlow clk_l b3 vddd en gp18 gn18 driver
 
 * top-level wires, estimated from the floorplan
+xbias_wires vss vbn vcn ivlow en fast bias_wires
 xwires vss clk_l vlow gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 wires rails={driver_rails}
 .ends iritxdac

@@ -36,10 +36,16 @@ def leaves(tmp_path):
     for place, cell in enumerate(SWITCH_ORDER):
         pins[f"gp{cell}"] = (place * floorplan.PITCH + 2 + (5 if cell == 0 else 0), 0)
         pins[f"gn{cell}"] = (place * floorplan.PITCH + 6, 0)
+    pins.update({"vcn": (78, 50), "vbn": (80, 50), "vss": (81, 50)})
     core = write(tmp_path / "core.gds", CORE_WIDTH, 50, pins)
     driver = write(tmp_path / "driver.gds", floorplan.PITCH, 20, {"gp": (2, 20), "gn": (6, 20), "clk_l": (4, 2), "vlow": (4, 18)}, implant=0.03)
-    clkbuf = write(tmp_path / "clkbuf.gds", 60, 60, {"clk_l": (0, 5), "vlow": (0, 12)})
-    return core, driver, clkbuf
+    clkbuf = write(tmp_path / "clkbuf.gds", 60, 60, {"clk_l": (0, 5), "vlow": (0, 12), "en": (10, 0), "ivlow": (20, 0)})
+    bias = write(tmp_path / "bias.gds", CORE_WIDTH, 70, BIAS_PINS)
+    return core, driver, clkbuf, bias
+
+
+# the bias as wide as the core, its bottom pins over the core's top ones
+BIAS_PINS = {"vcn": (78, 0), "vbn": (80, 0), "vss": (81, 0), "ivlow": (CORE_WIDTH, 60), "en": (CORE_WIDTH, 5), "fast": (CORE_WIDTH, 6)}
 
 
 def plan(paths):
@@ -73,20 +79,46 @@ def test_rails_stand_for_the_drawn_driver_wiring(leaves, tmp_path):
 
 
 def test_driver_wider_than_its_pitch_fails(leaves, tmp_path):
-    core, _, clkbuf = leaves
+    core, _, clkbuf, bias = leaves
     wide = write(tmp_path / "wide.gds", floorplan.PITCH + 0.1, 20, {"gp": (2, 20), "gn": (6, 20), "clk_l": (4, 2), "vlow": (4, 18)})
     with pytest.raises(floorplan.FloorplanError, match="pitch"):
-        plan([core, wide, clkbuf])
+        plan([core, wide, clkbuf, bias])
 
 
 def test_missing_pin_fails(leaves, tmp_path):
-    core, driver, _ = leaves
+    core, driver, _, bias = leaves
     clkbuf = write(tmp_path / "clkbuf.gds", 60, 60, {"clk_l": (0, 5)})
     with pytest.raises(floorplan.FloorplanError, match="no pin vlow"):
-        plan([core, driver, clkbuf])
+        plan([core, driver, clkbuf, bias])
 
 
 def test_missing_file_fails_on_the_command_line(leaves, tmp_path):
-    core, driver, _ = leaves
-    result = subprocess.run([sys.executable, str(SCRIPT), str(core), str(driver), str(tmp_path / "absent.gds")], capture_output=True, text=True, timeout=60)
+    core, driver, _, bias = leaves
+    result = subprocess.run([sys.executable, str(SCRIPT), str(core), str(driver), str(tmp_path / "absent.gds"), str(bias)], capture_output=True, text=True, timeout=60)
     assert result.returncode == 2 and "no such file" in result.stderr
+
+
+def test_bias_straps_run_straight_down_to_the_core(leaves):
+    floorplan_ = plan(leaves)
+    assert floorplan_["bias"] == pytest.approx((0.0, 50 + floorplan.BIAS_CHANNEL))
+    straps = {net: (length, capacitance) for net, length, capacitance in floorplan_["straps"]}
+    assert straps["vbn"] == pytest.approx((4.0, 4.0 * floorplan.farads_per_um("metal4", 0.8)))
+    text = floorplan.netlist(floorplan_)
+    assert ".subckt bias_wires vss vbn vcn ivlow en fast" in text
+    assert "cvss" not in text
+
+
+def test_bias_side_wires_run_down_the_right_side(leaves):
+    side = {net: length for net, length, _ in plan(leaves)["side"]}
+    row_left, row_bottom, row_right = plan(leaves)["row"]
+    # fast: 1 um out from the bias's edge and down from 54 + 6 um to the row's bottom
+    assert side["fast"] == pytest.approx(1.0 + 60 - row_bottom)
+    assert side["en"] > side["fast"] > 0 and side["ivlow"] > 0
+
+
+def test_bias_pin_off_the_core_fails(leaves, tmp_path):
+    core, driver, clkbuf, _ = leaves
+    pins = dict(BIAS_PINS, vss=(81.5, 0))
+    bias = write(tmp_path / "bias.gds", CORE_WIDTH, 70, pins)
+    with pytest.raises(floorplan.FloorplanError, match="vss pin is"):
+        plan([core, driver, clkbuf, bias])
