@@ -622,3 +622,55 @@ Planted fault for the model
    reads 39.32 to 39.85 dB at ss_cold and 43.06 to 43.81 dB at tt, while
    the settle bench at ss_cold reads 1.71 ns against 2.5 ns with it, since
    the fall is late, not slow.
+
+Bias layout
+-----------
+
+Bare via on a resistor head
+   R1's vbnd end took a lone via2 on the metal2 of the rppd head, which
+   failed the Metal2 area and the Via2 endcap rules. Each resistor end now
+   gets a full via stack with its landing pads.
+
+Two vias at R4's vcnb end
+   R4's vcnb line came in 0.26 um above the drain strap of M15's first row,
+   and each had its own via2, 0.13 um apart against 0.22 um. The line now
+   joins the strap on metal2 and shares its via.
+
+Metal1 short of its via
+   M21's drain, the vddd tie's vias and M18's source left a via1 at or
+   past the end of its metal1. The stripes are lengthened past the via and
+   the vias moved inside the tie strips.
+
+vbnd split in two
+   The first LVS found vbnd in two pieces: the metal2 line that carries it
+   from the last M14 row to the bypass switches ran over the row's gate
+   bar with no via to it. A gate tap at the row's end joins them.
+
+clamp_mid tie missed
+   The via stack from M33's source landed beside the M34 well's tie instead
+   of on it, so the well and M34's source floated. The stack now sits on the
+   tie.
+
+Reference dummies counted as devices
+   With the generator's gates joined, the dummy fingers at the ends of the
+   reference row had their gates on vbnr, so LVS saw one more NMOS than the
+   schematic. The halves now have a gate contact a finger, the active
+   fingers are joined by their own metal1 bar, and each dummy's gate goes
+   to vss with its diffusion, which LVS drops.
+
+vss only through the substrate
+   The top tie and the reference row's sources reached the rest of vss
+   only through the substrate. A metal3 line between the capacitors now
+   runs from the row's vss strap down to the bottom rail beside the vss pin.
+
+Bias wires beside the settle bench
+   The wires subcircuit could not take new ports without a change to every
+   deck that instantiates it, the settle bench among them, so the bias's
+   top-level wires are a subcircuit of their own (bias_wires) in
+   build/wires.spice, instantiated where the bias is.
+
+Ripple bench without its blocks
+   The first run of signoff/bias.toml stopped at "unknown subckt" for the
+   clock buffer, because the ripple deck takes its blocks from the
+   configuration. The bias configuration now includes the other blocks'
+   schematics.

@@ -133,12 +133,12 @@ adds its element currents almost exactly.
 
 ## Layout
 
-Three leaves are drawn from the kit's transistors by short Magic scripts
-(layout/core.tcl, layout/driver.tcl, layout/clkbuf.tcl) and checked in CI:
+Four leaves are drawn from the kit's transistors by short Magic scripts
+(layout/core.tcl, layout/driver.tcl, layout/clkbuf.tcl, layout/bias.tcl) and checked in CI:
 DRC clean in the kit's deck, LVS matched, LU.a, LU.b and the wide-metal
 spacing measured by layout/rules.py, extracted with capacitance only, and
-simulated in place of the schematic in every bench that holds them. The
-bias and ctrl are not drawn. The top level stays SPICE (netlist/iritxdac.spice),
+simulated in place of the schematic in every bench that holds them. ctrl
+is not drawn. The top level stays SPICE (netlist/iritxdac.spice),
 with its wires estimated from the floorplan below.
 
 | Leaf | Size | Contents |
@@ -146,6 +146,7 @@ with its wires estimated from the floorplan below.
 | core | 163.94 um x 97.84 um | 16 x 16 units in a ring of dummies, each unary cell spread four to a quadrant about the centre and the binary cells in the centre, switch pairs in a row along the bottom, outp and outn routed alike to the left edge |
 | driver | 8.6 um x 21.18 um | latch, phase splitter and output stage in four rows between vss and vddd rails, the gn output stage the mirror image of the gp stage about the cell's centre line, gp and gn pins on the top edge, d, setb and clrb on the bottom edge |
 | clkbuf | 63.2 um x 59.6 um | the 58 um x 58 um cap_cmim on vlow over the clock gate, clock driver, ivlow mirror and vlow clamp, the clamp in an NWell of its own on vlow, clk_l and vlow pins on the left edge |
+| bias | 163.88 um x 74.2 um | the vcn and vbn cap_cmim side by side along the bottom edge, their top plates dropped to the vcn and vbn pins between them, R1 and R4 in that gap and R3 as four 30 um bars beside the vcn capacitor; the drive branch M13 and M14 and the vcn replica M15 under the vbn capacitor; the PMOS mirror M10 to M12 in one row, and above it the reference row with M7, M8 and M9 interdigitated about M7's centre finger, dummies at the row ends and the cascodes beside them; the enable and bypass logic and the vbn switches right of the vbn capacitor; vbn, vcn and vss on metal4 at the bottom edge over the core's pins, iref on the top edge, en, fast, ivlow and vddd on the right edge, vdda on the left |
 
 | Extracted wiring (capacitance only) | Value |
 |---|---|
