@@ -81,6 +81,7 @@ xcore outp outn vbn vcn 0
 + gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 core
 
 * top-level wires, estimated from the floorplan
+xbias_wires 0 vbn vcn ivlow en fast bias_wires
 xwires 0 clk_l vlow gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 wires rails={driver_rails}
 
 * loads

@@ -663,14 +663,55 @@ vss only through the substrate
    only through the substrate. A metal3 line between the capacitors now
    runs from the row's vss strap down to the bottom rail beside the vss pin.
 
-Bias wires beside the settle bench
-   The wires subcircuit could not take new ports without a change to every
-   deck that instantiates it, the settle bench among them, so the bias's
-   top-level wires are a subcircuit of their own (bias_wires) in
-   build/wires.spice, instantiated where the bias is.
-
 Ripple bench without its blocks
    The first run of signoff/bias.toml stopped at "unknown subckt" for the
    clock buffer, because the ripple deck takes its blocks from the
    configuration. The bias configuration now includes the other blocks'
    schematics.
+
+Symmetric driver
+----------------
+
+The runs below are hand runs of the model bench's step deck, with each
+element turned off in the step that turned it on, by a trial driver as a
+schematic among the extracted core and clock buffer and the schematic bias
+of commit db8ef43, at the kit's mismatch seeds 1 to 4. The figure is the
+gate lines' crossing time after the capture edge, turning off minus
+turning on.
+
+Turn-off 38 ps behind turn-on
+   The drawn driver of commit db8ef43 read 37 to 47 ps at tt without
+   mismatch, 47 to 52 ps for the worst unary cell at tt, 82 to 94 ps at
+   ss_cold and 31 ps at ff_hot (sample 1), with a unit-weighted mean of 37
+   to 39, 59 to 63 and 24 ps. The latch had one output, q, a nand whose
+   rising and falling edges differ, and its inverter fed gp through an
+   always-on pass gate and gn through an inverter, which are alike in one
+   direction only. The output delay of the model bench had also compared
+   an element's rise alone with its fall among all 19, which hid 42 ps of
+   step-size dependence in the difference.
+
+A soft master node
+   A slave of two cross-coupled nands written by clocked nmos stacks from
+   the old master read -14 ps at tt: the master node held through its
+   keeper pass gate dips by 0.1 V as that gate opens on the clock edge,
+   which weakens one side's write. Taking that side from the keeper nand's
+   output left -6 ps. The master is now two cross-coupled nands written by
+   stacks from d and its inverse, and the slave read -0.2 ps.
+
+A ratioed slave write
+   With the nand slave, the worst unary cell read -19 and -20 ps at tt
+   (samples 1 and 2). The write stack fights the nand's 0.5 um pull-up,
+   and 10 mV on that pmos's threshold moved the difference by 3.5 ps. The
+   slave is now two tri-state inverters from the master with clocked
+   keepers, so no edge is fought, and the most sensitive device moved it
+   by 1.2 ps for 10 mV.
+
+The slave's clock edge
+   With the tri-state slave, the worst unary cell read 5 to 9 ps at tt.
+   Its nmos clock devices sat on clk_l, whose edge takes 0.1 ns from 20 %
+   to 80 %, so their threshold mismatch became timing mismatch, and
+   widening them slowed clk_l to 0.16 ns. They now take a sharp local
+   edge, clk_s, two inverters after clk_l, which leaves clk_l with the old
+   driver's load. The worst unary cell read 4 to 5 ps at tt, 5 to 7 ps at
+   ss_cold and 2.7 ps at ff_hot (sample 1). Doubling the gate line buffers
+   did not improve it (7.6 ps at ss_cold, sample 4).

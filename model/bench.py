@@ -128,8 +128,18 @@ def static_parameters(folder, text, vdd):
         "ripple_p_fixed": ripple_p_fixed, "ripple_p_unit": ripple_p_unit,
         "ripple_n_fixed": ripple_n_fixed, "ripple_n_unit": ripple_n_unit,
         "noise_rms": printed(text, "noise_rms"),
+        "noise_bias": bias_noise(printed(text, "noise_rms"), printed(text, "noise_full_rms"), current_p.sum()),
     }
     return parameters, pin_n - pin_p
+
+
+def bias_noise(mid_scale, full_scale, full_scale_current):
+    """Relative noise of the bias, which scales every unit alike: what the
+    output noise at full scale holds beyond that at mid-scale, where the two
+    sides' shares cancel."""
+    if not (mid_scale >= 0 and full_scale >= 0 and full_scale_current > 0):
+        raise BenchError("the output noise or the full scale is not a positive figure")
+    return math.sqrt(max(full_scale ** 2 - mid_scale ** 2, 0.0)) / full_scale_current
 
 
 def wake_schedule():
@@ -274,7 +284,7 @@ def ideal_parameters(unit, load, delay, tau):
         "conductance_p_empty": 0.0, "conductance_p_unit": 0.0,
         "conductance_n_empty": 0.0, "conductance_n_unit": 0.0,
         "ripple_p_fixed": 0.0, "ripple_p_unit": 0.0, "ripple_n_fixed": 0.0, "ripple_n_unit": 0.0,
-        "noise_rms": 0.0, "wake_step": 1.0, "wake": np.ones(4),
+        "noise_rms": 0.0, "noise_bias": 0.0, "wake_step": 1.0, "wake": np.ones(4),
         "delay_rise": np.full(decks.ELEMENTS, delay), "delay_fall": np.full(decks.ELEMENTS, delay),
         "tau_rise": np.full(decks.ELEMENTS, tau), "tau_fall": np.full(decks.ELEMENTS, tau),
         "glitch_rise": np.zeros(decks.ELEMENTS), "glitch_fall": np.zeros(decks.ELEMENTS),
@@ -354,8 +364,9 @@ def main():
     print(f"model: driver delay difference, turn-off minus turn-on: worst unary cell u{worst} "
           f"{difference[worst]:.2f} ps, unit-weighted mean {mean:.2f} ps")
     print(f"model: bias and array within 0.5 LSB {wake_ns:.1f} ns after en")
-    print(f"model: output noise {parameters['noise_rms'] * 1e9:.1f} nA rms to 100 MHz, "
-          "an estimate from .noise at mid-scale")
+    print(f"model: output noise {parameters['noise_rms'] * 1e9:.1f} nA rms to 100 MHz at mid-scale and "
+          f"{printed(static_text, 'noise_full_rms') * 1e9:.1f} nA at full scale, the bias's "
+          f"{parameters['noise_bias'] * 1e6:.1f} ppm of the full scale; an estimate from .noise")
 
     run_model(folder, vdd, float(os.environ["SIGNOFF_VDDD"]))
 

@@ -38,6 +38,7 @@ module iritxdac_model #(
     real glitch_rise [ELEMENTS];
     real glitch_fall [ELEMENTS];
     real noise_rms;
+    real noise_bias;
     real wake_step;
     real wake [WAKE_POINTS];
     int  wake_points;
@@ -88,6 +89,7 @@ module iritxdac_model #(
                 "glitch_rise": glitch_rise[index] = value;
                 "glitch_fall": glitch_fall[index] = value;
                 "noise_rms": noise_rms = value;
+                "noise_bias": noise_bias = value;
                 "wake_step": wake_step = value;
                 "wake": begin
                     if (index != wake_points || index >= WAKE_POINTS)
@@ -119,7 +121,7 @@ module iritxdac_model #(
     logic [ELEMENTS-1:0] latched;
     realtime             switched [ELEMENTS];
     realtime             enabled_at;
-    real                 noise_p, noise_n;
+    real                 noise_p, noise_n, noise_gain;
     int                  seed;
 
     assign latched = {bin, therm};
@@ -129,6 +131,7 @@ module iritxdac_model #(
         enabled_at = 0.0;
         noise_p = 0.0;
         noise_n = 0.0;
+        noise_gain = 0.0;
         seed = SEED;
     end
 
@@ -144,15 +147,18 @@ module iritxdac_model #(
         end
     end
 
-    // Output noise, one draw a period on each side. The draw lands with the
-    // output's own change, so a sample over the period that holds a code
-    // takes exactly one draw.
+    // Output noise, one draw a period on each side, and one of the bias,
+    // which scales every unit alike and so reaches the output in proportion
+    // to the code's distance from mid-scale. The draws land with the output's
+    // own change, so a sample over the period that holds a code takes
+    // exactly one of each.
     always @(negedge clk) begin
         if (NOISE) fork
             begin
                 #(latency);
                 noise_p = noise_rms / $sqrt(2.0) * $dist_normal(seed, 0, 1000000) * 1.0e-6;
                 noise_n = noise_rms / $sqrt(2.0) * $dist_normal(seed, 0, 1000000) * 1.0e-6;
+                noise_gain = noise_bias * $dist_normal(seed, 0, 1000000) * 1.0e-6;
             end
         join_none
     end
@@ -224,8 +230,8 @@ module iritxdac_model #(
                 sink_n -= 0.5 * glitch_current(k, now - switched[k]);
             end
         end
-        sink_p = scale * (iref / iref_nominal) * sink_p + leak_p;
-        sink_n = scale * (iref / iref_nominal) * sink_n + leak_n;
+        sink_p = scale * (1.0 + noise_gain) * (iref / iref_nominal) * sink_p + leak_p;
+        sink_n = scale * (1.0 + noise_gain) * (iref / iref_nominal) * sink_n + leak_n;
 
         // vdda ripple through the bias and the array, gain taken at 10 MHz
         ripple = vdda - vdda_nominal;

@@ -188,6 +188,32 @@ def test_one_element_high_by_one_lsb(ideal, tmp_path, element):
     assert moved[~uses] == pytest.approx(np.full((~uses).sum(), -0.5), abs=1e-4)
 
 
+@pytest.mark.parametrize("relative", [0.01, 0.02])
+def test_bias_noise_grows_with_the_distance_from_mid_scale(ideal, tmp_path, relative):
+    # Every unit scaled by 1 + g moves a sample by g (code - 127.5) LSB, so
+    # the residual over that distance reads g's spread, and nothing at
+    # mid-scale.
+    parameters = ideal_parameters()
+    parameters["noise_bias"] = relative
+    _, tone = run(tmp_path, parameters)
+    codes, _, tie = recorded_codes()
+    distance = codes - 127.5
+    residual = (tone - ideal[1]) / LSB
+    far = (np.abs(distance) > 60) & ~tie
+    near = (np.abs(distance) < 2) & ~tie
+    assert far.sum() > 1000 and near.sum() > 20
+    assert np.std(residual[far] / distance[far]) == pytest.approx(relative, rel=0.1)
+    assert np.abs(residual[near]).max() < 4 * relative
+
+
+def test_bias_noise_from_the_two_noise_figures():
+    # 300 nA at full scale over 100 nA at mid-scale leaves sqrt(8) 100 nA
+    assert bench.bias_noise(100e-9, 300e-9, 2e-3) == pytest.approx(math.sqrt(8) * 100e-9 / 2e-3)
+    assert bench.bias_noise(100e-9, 90e-9, 2e-3) == 0.0
+    with pytest.raises(bench.BenchError):
+        bench.bias_noise(float("nan"), 300e-9, 2e-3)
+
+
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.run_model(tmp_path, 1.2, 1.2)
