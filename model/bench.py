@@ -189,6 +189,8 @@ def step_parameters(folder):
     for index in range(1, len(decks.STEP_CODES)):
         before, after = decks.STEP_CODES[index - 1], decks.STEP_CODES[index]
         moved = [k for k in range(decks.ELEMENTS) if decks.element_on(before, k) != decks.element_on(after, k)]
+        if not moved:
+            continue
         edge = decks.falling_edge_ns(index)
         start = difference[(time > edge - 0.5) & (time <= edge)].mean()
         end = difference[(time > edge + period - 0.5) & (time <= edge + period)].mean()

@@ -145,7 +145,9 @@ def static_deck(header, netlist, root, fast_ns, stop_ns):
 
 # Each element turns off in a step of the same elements that turned it on,
 # so its two delays are read with the same load on vlow and the supplies.
-STEP_CODES = [0, 1, 3, 7, 15, 31, 255, 31, 15, 7, 3, 1, 0]
+# Two idle periods stand before and after the steps of u1 to u14, because
+# vlow takes about 4 ns to recover from their bump.
+STEP_CODES = [0, 1, 3, 7, 15, 31, 31, 31, 255, 255, 255, 31, 31, 31, 15, 7, 3, 1, 0]
 PERIOD_NS = 2.0
 EN_RISE_NS = 1.05
 
@@ -158,7 +160,7 @@ def falling_edge_ns(index):
 def step_deck(header, netlist, root):
     """Steps that switch b0, b1, b2, b3 and u0 alone and then u1 to u14, and
     back in the reverse order, each captured by the latches on a falling
-    clock edge."""
+    clock edge; a step that repeats its code is an idle period."""
     lines = [
         "iritxdac model bench: element steps through the drivers",
         front(header, netlist, root),

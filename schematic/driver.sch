@@ -181,7 +181,7 @@ N 2420 -20 2420 10 {lab=vss}
 C {lab_pin.sym} 2420 10 0 1 {name=l63 sig_type=std_logic lab=vss}
 T {as M11} 2470 -170 0 0 0.15 0.15 {}
 T {set and clear act here and, with clk_l held high while en is low, reach q and qb through the slave} 800 300 0 0 0.15 0.15 {}
-P 4 5 3020 -400 4500 -400 4500 620 3020 620 3020 -400 {dash=8}
+P 4 5 3020 -400 4900 -400 4900 620 3020 620 3020 -400 {dash=8}
 T {slave latch, driven while clk_l is high} 3040 -380 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3140 -250 0 0 {name=M19 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3120 -250 3080 -250 {lab=mb}
@@ -197,254 +197,261 @@ N 3160 -150 3200 -150 {lab=vddd}
 C {lab_pin.sym} 3200 -150 0 1 {name=l68 sig_type=std_logic lab=vddd}
 N 3160 -120 3160 -80 {lab=q}
 C {lab_wire.sym} 3160 -100 0 1 {name=l69 sig_type=std_logic lab=q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 -50 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3120 -50 3080 -50 {lab=clk_s}
-C {lab_pin.sym} 3080 -50 0 0 {name=l70 sig_type=std_logic lab=clk_s}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 -50 0 0 {name=M21 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3120 -50 3080 -50 {lab=mb}
+C {lab_pin.sym} 3080 -50 0 0 {name=l70 sig_type=std_logic lab=mb}
 N 3160 -50 3200 -50 {lab=vss}
 C {lab_pin.sym} 3200 -50 0 1 {name=l71 sig_type=std_logic lab=vss}
-N 3160 -20 3160 20 {lab=q_down}
-C {lab_wire.sym} 3160 0 0 1 {name=l72 sig_type=std_logic lab=q_down}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 50 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3120 50 3080 50 {lab=mb}
-C {lab_pin.sym} 3080 50 0 0 {name=l73 sig_type=std_logic lab=mb}
-N 3160 50 3200 50 {lab=vss}
-C {lab_pin.sym} 3200 50 0 1 {name=l74 sig_type=std_logic lab=vss}
 N 3160 -280 3160 -310 {lab=vddd}
-C {lab_pin.sym} 3160 -310 0 1 {name=l75 sig_type=std_logic lab=vddd}
-N 3160 80 3160 110 {lab=vss}
-C {lab_pin.sym} 3160 110 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3160 -310 0 1 {name=l72 sig_type=std_logic lab=vddd}
+N 3160 -20 3160 10 {lab=tail}
+C {lab_pin.sym} 3160 10 0 1 {name=l73 sig_type=std_logic lab=tail}
 T {both edges of q and qb driven
-without a fight; wide for
-delay matching} 3210 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -250 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 3520 -250 3480 -250 {lab=qb}
-C {lab_pin.sym} 3480 -250 0 0 {name=l77 sig_type=std_logic lab=qb}
-N 3560 -250 3600 -250 {lab=vddd}
-C {lab_pin.sym} 3600 -250 0 1 {name=l78 sig_type=std_logic lab=vddd}
-N 3560 -220 3560 -180 {lab=q_keep_up}
-C {lab_wire.sym} 3560 -200 0 1 {name=l79 sig_type=std_logic lab=q_keep_up}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -150 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 3520 -150 3480 -150 {lab=clk_s}
-C {lab_pin.sym} 3480 -150 0 0 {name=l80 sig_type=std_logic lab=clk_s}
-N 3560 -150 3600 -150 {lab=vddd}
-C {lab_pin.sym} 3600 -150 0 1 {name=l81 sig_type=std_logic lab=vddd}
-N 3560 -120 3560 -80 {lab=q}
-C {lab_wire.sym} 3560 -100 0 1 {name=l82 sig_type=std_logic lab=q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3540 -50 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3520 -50 3480 -50 {lab=clkb}
-C {lab_pin.sym} 3480 -50 0 0 {name=l83 sig_type=std_logic lab=clkb}
-N 3560 -50 3600 -50 {lab=vss}
-C {lab_pin.sym} 3600 -50 0 1 {name=l84 sig_type=std_logic lab=vss}
-N 3560 -20 3560 20 {lab=q_keep_down}
-C {lab_wire.sym} 3560 0 0 1 {name=l85 sig_type=std_logic lab=q_keep_down}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3540 50 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3520 50 3480 50 {lab=qb}
-C {lab_pin.sym} 3480 50 0 0 {name=l86 sig_type=std_logic lab=qb}
+without a fight} 3210 -270 0 0 0.15 0.15 {}
+T {wide: the falling side
+starts the turn-on line's
+rise, which sets the crossing} 3210 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 50 0 0 {name=M22 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3520 50 3480 50 {lab=clk_s}
+C {lab_pin.sym} 3480 50 0 0 {name=l74 sig_type=std_logic lab=clk_s}
 N 3560 50 3600 50 {lab=vss}
-C {lab_pin.sym} 3600 50 0 1 {name=l87 sig_type=std_logic lab=vss}
-N 3560 -280 3560 -310 {lab=vddd}
-C {lab_pin.sym} 3560 -310 0 1 {name=l88 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 3600 50 0 1 {name=l75 sig_type=std_logic lab=vss}
+N 3560 20 3560 -10 {lab=tail}
+C {lab_pin.sym} 3560 -10 0 1 {name=l76 sig_type=std_logic lab=tail}
 N 3560 80 3560 110 {lab=vss}
-C {lab_pin.sym} 3560 110 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3560 110 0 1 {name=l77 sig_type=std_logic lab=vss}
+T {one clock device for both sides,
+so its mismatch moves turn-on
+and turn-off alike} 3610 30 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3940 -250 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3920 -250 3880 -250 {lab=qb}
+C {lab_pin.sym} 3880 -250 0 0 {name=l78 sig_type=std_logic lab=qb}
+N 3960 -250 4000 -250 {lab=vddd}
+C {lab_pin.sym} 4000 -250 0 1 {name=l79 sig_type=std_logic lab=vddd}
+N 3960 -220 3960 -180 {lab=q_keep_up}
+C {lab_wire.sym} 3960 -200 0 1 {name=l80 sig_type=std_logic lab=q_keep_up}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3940 -150 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3920 -150 3880 -150 {lab=clk_s}
+C {lab_pin.sym} 3880 -150 0 0 {name=l81 sig_type=std_logic lab=clk_s}
+N 3960 -150 4000 -150 {lab=vddd}
+C {lab_pin.sym} 4000 -150 0 1 {name=l82 sig_type=std_logic lab=vddd}
+N 3960 -120 3960 -80 {lab=q}
+C {lab_wire.sym} 3960 -100 0 1 {name=l83 sig_type=std_logic lab=q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3940 -50 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3920 -50 3880 -50 {lab=clkb}
+C {lab_pin.sym} 3880 -50 0 0 {name=l84 sig_type=std_logic lab=clkb}
+N 3960 -50 4000 -50 {lab=vss}
+C {lab_pin.sym} 4000 -50 0 1 {name=l85 sig_type=std_logic lab=vss}
+N 3960 -20 3960 20 {lab=q_keep_down}
+C {lab_wire.sym} 3960 0 0 1 {name=l86 sig_type=std_logic lab=q_keep_down}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3940 50 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3920 50 3880 50 {lab=qb}
+C {lab_pin.sym} 3880 50 0 0 {name=l87 sig_type=std_logic lab=qb}
+N 3960 50 4000 50 {lab=vss}
+C {lab_pin.sym} 4000 50 0 1 {name=l88 sig_type=std_logic lab=vss}
+N 3960 -280 3960 -310 {lab=vddd}
+C {lab_pin.sym} 3960 -310 0 1 {name=l89 sig_type=std_logic lab=vddd}
+N 3960 80 3960 110 {lab=vss}
+C {lab_pin.sym} 3960 110 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {minimum: holds q while clk_l
 is low; its clocks turn it off
-as the slave's turn on} 3610 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3940 -250 0 0 {name=M27 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 3920 -250 3880 -250 {lab=m}
-C {lab_pin.sym} 3880 -250 0 0 {name=l90 sig_type=std_logic lab=m}
-N 3960 -250 4000 -250 {lab=vddd}
-C {lab_pin.sym} 4000 -250 0 1 {name=l91 sig_type=std_logic lab=vddd}
-N 3960 -220 3960 -180 {lab=qb_up}
-C {lab_wire.sym} 3960 -200 0 1 {name=l92 sig_type=std_logic lab=qb_up}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3940 -150 0 0 {name=M28 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 3920 -150 3880 -150 {lab=clkb}
-C {lab_pin.sym} 3880 -150 0 0 {name=l93 sig_type=std_logic lab=clkb}
-N 3960 -150 4000 -150 {lab=vddd}
-C {lab_pin.sym} 4000 -150 0 1 {name=l94 sig_type=std_logic lab=vddd}
-N 3960 -120 3960 -80 {lab=qb}
-C {lab_wire.sym} 3960 -100 0 1 {name=l95 sig_type=std_logic lab=qb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3940 -50 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 -50 3880 -50 {lab=clk_s}
-C {lab_pin.sym} 3880 -50 0 0 {name=l96 sig_type=std_logic lab=clk_s}
-N 3960 -50 4000 -50 {lab=vss}
-C {lab_pin.sym} 4000 -50 0 1 {name=l97 sig_type=std_logic lab=vss}
-N 3960 -20 3960 20 {lab=qb_down}
-C {lab_wire.sym} 3960 0 0 1 {name=l98 sig_type=std_logic lab=qb_down}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3940 50 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 50 3880 50 {lab=m}
-C {lab_pin.sym} 3880 50 0 0 {name=l99 sig_type=std_logic lab=m}
-N 3960 50 4000 50 {lab=vss}
-C {lab_pin.sym} 4000 50 0 1 {name=l100 sig_type=std_logic lab=vss}
-N 3960 -280 3960 -310 {lab=vddd}
-C {lab_pin.sym} 3960 -310 0 1 {name=l101 sig_type=std_logic lab=vddd}
-N 3960 80 3960 110 {lab=vss}
-C {lab_pin.sym} 3960 110 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {as M19} 4010 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4240 -250 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 4220 -250 4180 -250 {lab=q}
-C {lab_pin.sym} 4180 -250 0 0 {name=l103 sig_type=std_logic lab=q}
-N 4260 -250 4300 -250 {lab=vddd}
-C {lab_pin.sym} 4300 -250 0 1 {name=l104 sig_type=std_logic lab=vddd}
-N 4260 -220 4260 -180 {lab=qb_keep_up}
-C {lab_wire.sym} 4260 -200 0 1 {name=l105 sig_type=std_logic lab=qb_keep_up}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4240 -150 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 4220 -150 4180 -150 {lab=clk_s}
-C {lab_pin.sym} 4180 -150 0 0 {name=l106 sig_type=std_logic lab=clk_s}
-N 4260 -150 4300 -150 {lab=vddd}
-C {lab_pin.sym} 4300 -150 0 1 {name=l107 sig_type=std_logic lab=vddd}
-N 4260 -120 4260 -80 {lab=qb}
-C {lab_wire.sym} 4260 -100 0 1 {name=l108 sig_type=std_logic lab=qb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4240 -50 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 4220 -50 4180 -50 {lab=clkb}
-C {lab_pin.sym} 4180 -50 0 0 {name=l109 sig_type=std_logic lab=clkb}
-N 4260 -50 4300 -50 {lab=vss}
-C {lab_pin.sym} 4300 -50 0 1 {name=l110 sig_type=std_logic lab=vss}
-N 4260 -20 4260 20 {lab=qb_keep_down}
-C {lab_wire.sym} 4260 0 0 1 {name=l111 sig_type=std_logic lab=qb_keep_down}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4240 50 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 4220 50 4180 50 {lab=q}
-C {lab_pin.sym} 4180 50 0 0 {name=l112 sig_type=std_logic lab=q}
-N 4260 50 4300 50 {lab=vss}
-C {lab_pin.sym} 4300 50 0 1 {name=l113 sig_type=std_logic lab=vss}
-N 4260 -280 4260 -310 {lab=vddd}
-C {lab_pin.sym} 4260 -310 0 1 {name=l114 sig_type=std_logic lab=vddd}
-N 4260 80 4260 110 {lab=vss}
-C {lab_pin.sym} 4260 110 0 1 {name=l115 sig_type=std_logic lab=vss}
-T {as M23} 4310 -270 0 0 0.15 0.15 {}
-T {q and qb switch together from one clock edge, and the gp and gn paths are alike, so an element turns on and off after the same delay} 3040 300 0 0 0.15 0.15 {}
-P 4 5 4520 -400 5300 -400 5300 620 4520 620 4520 -400 {dash=8}
-T {gate line buffers} 4540 -380 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -250 0 0 {name=M35 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 4620 -250 4580 -250 {lab=qb}
-C {lab_pin.sym} 4580 -250 0 0 {name=l116 sig_type=std_logic lab=qb}
+as the slave's turn on} 4010 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4340 -250 0 0 {name=M27 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4320 -250 4280 -250 {lab=m}
+C {lab_pin.sym} 4280 -250 0 0 {name=l91 sig_type=std_logic lab=m}
+N 4360 -250 4400 -250 {lab=vddd}
+C {lab_pin.sym} 4400 -250 0 1 {name=l92 sig_type=std_logic lab=vddd}
+N 4360 -220 4360 -180 {lab=qb_up}
+C {lab_wire.sym} 4360 -200 0 1 {name=l93 sig_type=std_logic lab=qb_up}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4340 -150 0 0 {name=M28 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4320 -150 4280 -150 {lab=clkb}
+C {lab_pin.sym} 4280 -150 0 0 {name=l94 sig_type=std_logic lab=clkb}
+N 4360 -150 4400 -150 {lab=vddd}
+C {lab_pin.sym} 4400 -150 0 1 {name=l95 sig_type=std_logic lab=vddd}
+N 4360 -120 4360 -80 {lab=qb}
+C {lab_wire.sym} 4360 -100 0 1 {name=l96 sig_type=std_logic lab=qb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4340 -50 0 0 {name=M29 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4320 -50 4280 -50 {lab=m}
+C {lab_pin.sym} 4280 -50 0 0 {name=l97 sig_type=std_logic lab=m}
+N 4360 -50 4400 -50 {lab=vss}
+C {lab_pin.sym} 4400 -50 0 1 {name=l98 sig_type=std_logic lab=vss}
+N 4360 -280 4360 -310 {lab=vddd}
+C {lab_pin.sym} 4360 -310 0 1 {name=l99 sig_type=std_logic lab=vddd}
+N 4360 -20 4360 10 {lab=tail}
+C {lab_pin.sym} 4360 10 0 1 {name=l100 sig_type=std_logic lab=tail}
+T {as M19} 4410 -270 0 0 0.15 0.15 {}
+T {as M21} 4410 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -250 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4620 -250 4580 -250 {lab=q}
+C {lab_pin.sym} 4580 -250 0 0 {name=l101 sig_type=std_logic lab=q}
 N 4660 -250 4700 -250 {lab=vddd}
-C {lab_pin.sym} 4700 -250 0 1 {name=l117 sig_type=std_logic lab=vddd}
-N 4660 -220 4660 -180 {lab=gp_mid}
-C {lab_wire.sym} 4660 -200 0 1 {name=l118 sig_type=std_logic lab=gp_mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4640 -150 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 4620 -150 4580 -150 {lab=qb}
-C {lab_pin.sym} 4580 -150 0 0 {name=l119 sig_type=std_logic lab=qb}
-N 4660 -150 4700 -150 {lab=vss}
-C {lab_pin.sym} 4700 -150 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4700 -250 0 1 {name=l102 sig_type=std_logic lab=vddd}
+N 4660 -220 4660 -180 {lab=qb_keep_up}
+C {lab_wire.sym} 4660 -200 0 1 {name=l103 sig_type=std_logic lab=qb_keep_up}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -150 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4620 -150 4580 -150 {lab=clk_s}
+C {lab_pin.sym} 4580 -150 0 0 {name=l104 sig_type=std_logic lab=clk_s}
+N 4660 -150 4700 -150 {lab=vddd}
+C {lab_pin.sym} 4700 -150 0 1 {name=l105 sig_type=std_logic lab=vddd}
+N 4660 -120 4660 -80 {lab=qb}
+C {lab_wire.sym} 4660 -100 0 1 {name=l106 sig_type=std_logic lab=qb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 -50 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4620 -50 4580 -50 {lab=clkb}
+C {lab_pin.sym} 4580 -50 0 0 {name=l107 sig_type=std_logic lab=clkb}
+N 4660 -50 4700 -50 {lab=vss}
+C {lab_pin.sym} 4700 -50 0 1 {name=l108 sig_type=std_logic lab=vss}
+N 4660 -20 4660 20 {lab=qb_keep_down}
+C {lab_wire.sym} 4660 0 0 1 {name=l109 sig_type=std_logic lab=qb_keep_down}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 50 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4620 50 4580 50 {lab=q}
+C {lab_pin.sym} 4580 50 0 0 {name=l110 sig_type=std_logic lab=q}
+N 4660 50 4700 50 {lab=vss}
+C {lab_pin.sym} 4700 50 0 1 {name=l111 sig_type=std_logic lab=vss}
 N 4660 -280 4660 -310 {lab=vddd}
-C {lab_pin.sym} 4660 -310 0 1 {name=l121 sig_type=std_logic lab=vddd}
-N 4660 -120 4660 -90 {lab=vss}
-C {lab_pin.sym} 4660 -90 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {light load on q and qb} 4710 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5040 -250 0 0 {name=M37 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 5020 -250 4980 -250 {lab=gp_mid}
-C {lab_pin.sym} 4980 -250 0 0 {name=l123 sig_type=std_logic lab=gp_mid}
+C {lab_pin.sym} 4660 -310 0 1 {name=l112 sig_type=std_logic lab=vddd}
+N 4660 80 4660 110 {lab=vss}
+C {lab_pin.sym} 4660 110 0 1 {name=l113 sig_type=std_logic lab=vss}
+T {as M23} 4710 -270 0 0 0.15 0.15 {}
+T {q and qb switch together from one clock edge, and the gp and gn paths are alike, so an element turns on and off after the same delay} 3040 300 0 0 0.15 0.15 {}
+P 4 5 4920 -400 5700 -400 5700 620 4920 620 4920 -400 {dash=8}
+T {gate line buffers} 4940 -380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5040 -250 0 0 {name=M34 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5020 -250 4980 -250 {lab=qb}
+C {lab_pin.sym} 4980 -250 0 0 {name=l114 sig_type=std_logic lab=qb}
 N 5060 -250 5100 -250 {lab=vddd}
-C {lab_pin.sym} 5100 -250 0 1 {name=l124 sig_type=std_logic lab=vddd}
-N 5060 -220 5060 -180 {lab=gp_drive}
-C {lab_wire.sym} 5060 -200 0 1 {name=l125 sig_type=std_logic lab=gp_drive}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5040 -150 0 0 {name=M38 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 5020 -150 4980 -150 {lab=gp_mid}
-C {lab_pin.sym} 4980 -150 0 0 {name=l126 sig_type=std_logic lab=gp_mid}
+C {lab_pin.sym} 5100 -250 0 1 {name=l115 sig_type=std_logic lab=vddd}
+N 5060 -220 5060 -180 {lab=gp_mid}
+C {lab_wire.sym} 5060 -200 0 1 {name=l116 sig_type=std_logic lab=gp_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 -150 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5020 -150 4980 -150 {lab=qb}
+C {lab_pin.sym} 4980 -150 0 0 {name=l117 sig_type=std_logic lab=qb}
 N 5060 -150 5100 -150 {lab=vss}
-C {lab_pin.sym} 5100 -150 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5100 -150 0 1 {name=l118 sig_type=std_logic lab=vss}
 N 5060 -280 5060 -310 {lab=vddd}
-C {lab_pin.sym} 5060 -310 0 1 {name=l128 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 5060 -310 0 1 {name=l119 sig_type=std_logic lab=vddd}
 N 5060 -120 5060 -90 {lab=vss}
-C {lab_pin.sym} 5060 -90 0 1 {name=l129 sig_type=std_logic lab=vss}
-T {drives the 7 um of
-output stage gates} 5110 -270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4640 210 0 0 {name=M39 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 4620 210 4580 210 {lab=q}
-C {lab_pin.sym} 4580 210 0 0 {name=l130 sig_type=std_logic lab=q}
-N 4660 210 4700 210 {lab=vddd}
-C {lab_pin.sym} 4700 210 0 1 {name=l131 sig_type=std_logic lab=vddd}
-N 4660 240 4660 280 {lab=gn_mid}
-C {lab_wire.sym} 4660 260 0 1 {name=l132 sig_type=std_logic lab=gn_mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4640 310 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 4620 310 4580 310 {lab=q}
-C {lab_pin.sym} 4580 310 0 0 {name=l133 sig_type=std_logic lab=q}
-N 4660 310 4700 310 {lab=vss}
-C {lab_pin.sym} 4700 310 0 1 {name=l134 sig_type=std_logic lab=vss}
-N 4660 180 4660 150 {lab=vddd}
-C {lab_pin.sym} 4660 150 0 1 {name=l135 sig_type=std_logic lab=vddd}
-N 4660 340 4660 370 {lab=vss}
-C {lab_pin.sym} 4660 370 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {as M35} 4710 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5040 210 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 5020 210 4980 210 {lab=gn_mid}
-C {lab_pin.sym} 4980 210 0 0 {name=l137 sig_type=std_logic lab=gn_mid}
-N 5060 210 5100 210 {lab=vddd}
-C {lab_pin.sym} 5100 210 0 1 {name=l138 sig_type=std_logic lab=vddd}
-N 5060 240 5060 280 {lab=gn_drive}
-C {lab_wire.sym} 5060 260 0 1 {name=l139 sig_type=std_logic lab=gn_drive}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5040 310 0 0 {name=M42 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 5020 310 4980 310 {lab=gn_mid}
-C {lab_pin.sym} 4980 310 0 0 {name=l140 sig_type=std_logic lab=gn_mid}
-N 5060 310 5100 310 {lab=vss}
-C {lab_pin.sym} 5100 310 0 1 {name=l141 sig_type=std_logic lab=vss}
-N 5060 180 5060 150 {lab=vddd}
-C {lab_pin.sym} 5060 150 0 1 {name=l142 sig_type=std_logic lab=vddd}
-N 5060 340 5060 370 {lab=vss}
-C {lab_pin.sym} 5060 370 0 1 {name=l143 sig_type=std_logic lab=vss}
-T {as M37} 5110 190 0 0 0.15 0.15 {}
-P 4 5 5320 -400 6300 -400 6300 620 5320 620 5320 -400 {dash=8}
-T {high-crossing output stages} 5340 -380 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5440 -250 0 0 {name=M43 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 5420 -250 5380 -250 {lab=gp_drive}
-C {lab_pin.sym} 5380 -250 0 0 {name=l144 sig_type=std_logic lab=gp_drive}
+C {lab_pin.sym} 5060 -90 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {wide for the early edge,
+whose threshold mismatch
+is timing mismatch} 5110 -270 0 0 0.15 0.15 {}
+T {late edge, narrow} 5110 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5440 -250 0 0 {name=M36 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5420 -250 5380 -250 {lab=gp_mid}
+C {lab_pin.sym} 5380 -250 0 0 {name=l121 sig_type=std_logic lab=gp_mid}
 N 5460 -250 5500 -250 {lab=vddd}
-C {lab_pin.sym} 5500 -250 0 1 {name=l145 sig_type=std_logic lab=vddd}
-N 5460 -220 5460 -180 {lab=gp}
-C {lab_wire.sym} 5460 -200 0 1 {name=l146 sig_type=std_logic lab=gp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5440 -150 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 5420 -150 5380 -150 {lab=gp_drive}
-C {lab_pin.sym} 5380 -150 0 0 {name=l147 sig_type=std_logic lab=gp_drive}
+C {lab_pin.sym} 5500 -250 0 1 {name=l122 sig_type=std_logic lab=vddd}
+N 5460 -220 5460 -180 {lab=gp_drive}
+C {lab_wire.sym} 5460 -200 0 1 {name=l123 sig_type=std_logic lab=gp_drive}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5440 -150 0 0 {name=M37 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5420 -150 5380 -150 {lab=gp_mid}
+C {lab_pin.sym} 5380 -150 0 0 {name=l124 sig_type=std_logic lab=gp_mid}
 N 5460 -150 5500 -150 {lab=vss}
-C {lab_pin.sym} 5500 -150 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5500 -150 0 1 {name=l125 sig_type=std_logic lab=vss}
 N 5460 -280 5460 -310 {lab=vddd}
-C {lab_pin.sym} 5460 -310 0 1 {name=l149 sig_type=std_logic lab=vddd}
-N 5460 -120 5460 -90 {lab=vlow}
-C {lab_pin.sym} 5460 -90 0 1 {name=l150 sig_type=std_logic lab=vlow}
+C {lab_pin.sym} 5460 -310 0 1 {name=l126 sig_type=std_logic lab=vddd}
+N 5460 -120 5460 -90 {lab=vss}
+C {lab_pin.sym} 5460 -90 0 1 {name=l127 sig_type=std_logic lab=vss}
+T {drives the 7 um of
+output stage gates} 5510 -270 0 0 0.15 0.15 {}
+T {as wide as the pmos:
+it starts the turn-on
+line's pull-up} 5510 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5040 210 0 0 {name=M38 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5020 210 4980 210 {lab=q}
+C {lab_pin.sym} 4980 210 0 0 {name=l128 sig_type=std_logic lab=q}
+N 5060 210 5100 210 {lab=vddd}
+C {lab_pin.sym} 5100 210 0 1 {name=l129 sig_type=std_logic lab=vddd}
+N 5060 240 5060 280 {lab=gn_mid}
+C {lab_wire.sym} 5060 260 0 1 {name=l130 sig_type=std_logic lab=gn_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5040 310 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5020 310 4980 310 {lab=q}
+C {lab_pin.sym} 4980 310 0 0 {name=l131 sig_type=std_logic lab=q}
+N 5060 310 5100 310 {lab=vss}
+C {lab_pin.sym} 5100 310 0 1 {name=l132 sig_type=std_logic lab=vss}
+N 5060 180 5060 150 {lab=vddd}
+C {lab_pin.sym} 5060 150 0 1 {name=l133 sig_type=std_logic lab=vddd}
+N 5060 340 5060 370 {lab=vss}
+C {lab_pin.sym} 5060 370 0 1 {name=l134 sig_type=std_logic lab=vss}
+T {as M34} 5110 190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5440 210 0 0 {name=M40 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5420 210 5380 210 {lab=gn_mid}
+C {lab_pin.sym} 5380 210 0 0 {name=l135 sig_type=std_logic lab=gn_mid}
+N 5460 210 5500 210 {lab=vddd}
+C {lab_pin.sym} 5500 210 0 1 {name=l136 sig_type=std_logic lab=vddd}
+N 5460 240 5460 280 {lab=gn_drive}
+C {lab_wire.sym} 5460 260 0 1 {name=l137 sig_type=std_logic lab=gn_drive}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5440 310 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5420 310 5380 310 {lab=gn_mid}
+C {lab_pin.sym} 5380 310 0 0 {name=l138 sig_type=std_logic lab=gn_mid}
+N 5460 310 5500 310 {lab=vss}
+C {lab_pin.sym} 5500 310 0 1 {name=l139 sig_type=std_logic lab=vss}
+N 5460 180 5460 150 {lab=vddd}
+C {lab_pin.sym} 5460 150 0 1 {name=l140 sig_type=std_logic lab=vddd}
+N 5460 340 5460 370 {lab=vss}
+C {lab_pin.sym} 5460 370 0 1 {name=l141 sig_type=std_logic lab=vss}
+T {as M36} 5510 190 0 0 0.15 0.15 {}
+P 4 5 5720 -400 6700 -400 6700 620 5720 620 5720 -400 {dash=8}
+T {high-crossing output stages} 5740 -380 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5840 -250 0 0 {name=M42 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5820 -250 5780 -250 {lab=gp_drive}
+C {lab_pin.sym} 5780 -250 0 0 {name=l142 sig_type=std_logic lab=gp_drive}
+N 5860 -250 5900 -250 {lab=vddd}
+C {lab_pin.sym} 5900 -250 0 1 {name=l143 sig_type=std_logic lab=vddd}
+N 5860 -220 5860 -180 {lab=gp}
+C {lab_wire.sym} 5860 -200 0 1 {name=l144 sig_type=std_logic lab=gp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5840 -150 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5820 -150 5780 -150 {lab=gp_drive}
+C {lab_pin.sym} 5780 -150 0 0 {name=l145 sig_type=std_logic lab=gp_drive}
+N 5860 -150 5900 -150 {lab=vss}
+C {lab_pin.sym} 5900 -150 0 1 {name=l146 sig_type=std_logic lab=vss}
+N 5860 -280 5860 -310 {lab=vddd}
+C {lab_pin.sym} 5860 -310 0 1 {name=l147 sig_type=std_logic lab=vddd}
+N 5860 -120 5860 -90 {lab=vlow}
+C {lab_pin.sym} 5860 -90 0 1 {name=l148 sig_type=std_logic lab=vlow}
 T {fast pull-up to vddd: a
 16-gate line rises in
-about 0.1 ns} 5510 -270 0 0 0.15 0.15 {}
+about 0.1 ns} 5910 -270 0 0 0.15 0.15 {}
 T {slow pull-down to vlow,
-so the lines cross high} 5510 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5900 -150 0 0 {name=M45 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 5880 -150 5840 -150 {lab=gn_drive}
-C {lab_pin.sym} 5840 -150 0 0 {name=l151 sig_type=std_logic lab=gn_drive}
-N 5920 -150 5960 -150 {lab=vddd}
-C {lab_pin.sym} 5960 -150 0 1 {name=l152 sig_type=std_logic lab=vddd}
-N 5920 -180 5920 -210 {lab=gp}
-C {lab_pin.sym} 5920 -210 0 1 {name=l153 sig_type=std_logic lab=gp}
-N 5920 -120 5920 -90 {lab=vlow}
-C {lab_pin.sym} 5920 -90 0 1 {name=l154 sig_type=std_logic lab=vlow}
+so the lines cross high} 5910 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 -150 0 0 {name=M44 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 6280 -150 6240 -150 {lab=gn_drive}
+C {lab_pin.sym} 6240 -150 0 0 {name=l149 sig_type=std_logic lab=gn_drive}
+N 6320 -150 6360 -150 {lab=vddd}
+C {lab_pin.sym} 6360 -150 0 1 {name=l150 sig_type=std_logic lab=vddd}
+N 6320 -180 6320 -210 {lab=gp}
+C {lab_pin.sym} 6320 -210 0 1 {name=l151 sig_type=std_logic lab=gp}
+N 6320 -120 6320 -90 {lab=vlow}
+C {lab_pin.sym} 6320 -90 0 1 {name=l152 sig_type=std_logic lab=vlow}
 T {pmos half of the pull-down,
 taking the first part of the
 fall from the other path's
 early edge; the lines cross
-near 1.07 V at tt} 5970 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5440 210 0 0 {name=M46 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 5420 210 5380 210 {lab=gn_drive}
-C {lab_pin.sym} 5380 210 0 0 {name=l155 sig_type=std_logic lab=gn_drive}
-N 5460 210 5500 210 {lab=vddd}
-C {lab_pin.sym} 5500 210 0 1 {name=l156 sig_type=std_logic lab=vddd}
-N 5460 240 5460 280 {lab=gn}
-C {lab_wire.sym} 5460 260 0 1 {name=l157 sig_type=std_logic lab=gn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5440 310 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 5420 310 5380 310 {lab=gn_drive}
-C {lab_pin.sym} 5380 310 0 0 {name=l158 sig_type=std_logic lab=gn_drive}
-N 5460 310 5500 310 {lab=vss}
-C {lab_pin.sym} 5500 310 0 1 {name=l159 sig_type=std_logic lab=vss}
-N 5460 180 5460 150 {lab=vddd}
-C {lab_pin.sym} 5460 150 0 1 {name=l160 sig_type=std_logic lab=vddd}
-N 5460 340 5460 370 {lab=vlow}
-C {lab_pin.sym} 5460 370 0 1 {name=l161 sig_type=std_logic lab=vlow}
-T {as M43} 5510 190 0 0 0.15 0.15 {}
-T {as M44} 5510 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5900 310 0 0 {name=M48 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 5880 310 5840 310 {lab=gp_drive}
-C {lab_pin.sym} 5840 310 0 0 {name=l162 sig_type=std_logic lab=gp_drive}
-N 5920 310 5960 310 {lab=vddd}
-C {lab_pin.sym} 5960 310 0 1 {name=l163 sig_type=std_logic lab=vddd}
-N 5920 280 5920 250 {lab=gn}
-C {lab_pin.sym} 5920 250 0 1 {name=l164 sig_type=std_logic lab=gn}
-N 5920 340 5920 370 {lab=vlow}
-C {lab_pin.sym} 5920 370 0 1 {name=l165 sig_type=std_logic lab=vlow}
-T {as M45} 5970 290 0 0 0.15 0.15 {}
+near 1.07 V at tt} 6370 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5840 210 0 0 {name=M45 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5820 210 5780 210 {lab=gn_drive}
+C {lab_pin.sym} 5780 210 0 0 {name=l153 sig_type=std_logic lab=gn_drive}
+N 5860 210 5900 210 {lab=vddd}
+C {lab_pin.sym} 5900 210 0 1 {name=l154 sig_type=std_logic lab=vddd}
+N 5860 240 5860 280 {lab=gn}
+C {lab_wire.sym} 5860 260 0 1 {name=l155 sig_type=std_logic lab=gn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5840 310 0 0 {name=M46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5820 310 5780 310 {lab=gn_drive}
+C {lab_pin.sym} 5780 310 0 0 {name=l156 sig_type=std_logic lab=gn_drive}
+N 5860 310 5900 310 {lab=vss}
+C {lab_pin.sym} 5900 310 0 1 {name=l157 sig_type=std_logic lab=vss}
+N 5860 180 5860 150 {lab=vddd}
+C {lab_pin.sym} 5860 150 0 1 {name=l158 sig_type=std_logic lab=vddd}
+N 5860 340 5860 370 {lab=vlow}
+C {lab_pin.sym} 5860 370 0 1 {name=l159 sig_type=std_logic lab=vlow}
+T {as M42} 5910 190 0 0 0.15 0.15 {}
+T {as M43} 5910 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 310 0 0 {name=M47 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 6280 310 6240 310 {lab=gp_drive}
+C {lab_pin.sym} 6240 310 0 0 {name=l160 sig_type=std_logic lab=gp_drive}
+N 6320 310 6360 310 {lab=vddd}
+C {lab_pin.sym} 6360 310 0 1 {name=l161 sig_type=std_logic lab=vddd}
+N 6320 280 6320 250 {lab=gn}
+C {lab_pin.sym} 6320 250 0 1 {name=l162 sig_type=std_logic lab=gn}
+N 6320 340 6320 370 {lab=vlow}
+C {lab_pin.sym} 6320 370 0 1 {name=l163 sig_type=std_logic lab=vlow}
+T {as M44} 6370 290 0 0 0.15 0.15 {}
