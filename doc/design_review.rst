@@ -324,3 +324,112 @@ on each configuration in hand.
      - The implant merges with the neighbour's; the floorplan takes the
        outline without implants.
      - three abutted copies DRC clean (hand run); tests/test_floorplan.py.
+
+Macro and mode plan review
+--------------------------
+
+The plan for the drawn bias, the macro's assembly and data-weighted
+averaging was reviewed by a reader with no part in it, by hand
+calculation and one Yosys run of ctrl with a sketch of the rotator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR11
+     - serious
+     - With dem high, about 15 (1 - \|s\|) unary cells switch every
+       period. With the drawn driver's turn-off 37 ps (tt) and 57 ps
+       (ss_cold) behind its turn-on, each adds 8 delta / T LSB, and the
+       worst ss_cold sample's model SNDR falls to about 44.6 dB.
+     - The driver's turn-off minus turn-on delay is held within 9 ps at
+       every corner and mismatch sample; rows of the project's own for
+       the model's SNDR with dem high; dem tied low until they are met.
+     - The delay budget: the model bench prints each element's difference,
+       the worst unary cell and the unit-weighted mean at every corner and
+       sample. The mode and its rows are not built yet, so the rest of
+       DR11 is not covered.
+   * - DR12
+     - serious
+     - A 163.4 um x 25 um ctrl strip cannot come out of the stock flow:
+       its core margin and ring take more than the strip, and six rows
+       would be 87 % full before buffers.
+     - A strip under the driver row and clock buffer, about 227 um wide,
+       with a die area and power grid of the project's own.
+     - Not covered yet: the macro is not assembled (signoff/pending,
+       macro).
+   * - DR13
+     - serious
+     - The plan's CPU table read about 220 CPU minutes and 30 minutes of
+       wall time against 210 to 282 and 40 to 52 measured, before the bias
+       and macro configurations.
+     - Measured times replace the estimates; the whole-circuit tone with
+       dem high is a make target; ci_under_30_minutes stays listed.
+     - doc/ci_time.rst from each clean-clone run; the shortening itself is
+       not done yet.
+   * - DR14
+     - minor
+     - vdda and vss straps on TopMetal1 over the bias would short to the
+       cap_cmim top plates (vbn, vcn), and vdda over the core couples into
+       vbn.
+     - vss on TopMetal2 over the core and the bias, vdda kept inside the
+       bias, no TopMetal1 over either capacitor.
+     - The drawn bias keeps TopMetal1 to its capacitors' top-plate tabs
+       (layout/bias.tcl). The macro's straps and LVS are not covered yet.
+
+Symmetric driver review
+-----------------------
+
+The redesigned driver (commit cd6889f) was read by a reviewer with no part
+in it, with short ngspice runs of the drivers, the clock buffer and the
+bias around ideal cell currents, and the benches that hold the driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR15
+     - serious
+     - Without mismatch the difference stayed under 0.13 ps at every
+       corner, but with it the worst element at ss_cold read 10.85 ps
+       (seed 2), with a spread of 3.4 ps over 38 draws, so the 9 ps budget
+       would likely be missed over four samples.
+     - The slave's two nmos clock devices became one shared by both
+       sides, and the devices of the early edge were widened (slave
+       pull-downs, first buffer's pmos, second buffer's nmos). The worst
+       unary cell at ss_cold went from 7.0 to 5.4 ps over four samples
+       (Design failures, Symmetric driver).
+     - The model bench's delay difference at every corner and sample.
+   * - DR16
+     - moderate
+     - The hold bench set only q, but the state lives in the master, so
+       at tt the operating point left m and mb at 0.55 V and both gates at
+       vlow: the latches never started at full scale, and the bench would
+       pass on a latch that held nothing.
+     - The bench sets m, mb, q and qb of every driver and fails when the
+       output does not read full scale before en falls.
+     - hold bench at every corner in make test.
+   * - DR17
+     - minor
+     - The configurations still named the old driver's GDS while its
+       schematic had changed, so LVS would fail and the figures would be
+       the old driver's.
+     - The driver is redrawn for the new schematic.
+     - signoff/driver.toml (DRC, LVS, settling on the extracted driver).
+   * - DR18
+     - minor
+     - The step deck turned u1 to u14 off 2 ns after it turned them on,
+       before vlow had recovered from their bump (9 mV high at tt), which
+       read -0.94 ps at ss_cold against about 0 at a 5 ns spacing.
+     - Two idle periods stand before and after the steps of u1 to u14.
+     - model bench's step deck.

@@ -715,3 +715,15 @@ The slave's clock edge
    driver's load. The worst unary cell read 4 to 5 ps at tt, 5 to 7 ps at
    ss_cold and 2.7 ps at ff_hot (sample 1). Doubling the gate line buffers
    did not improve it (7.6 ps at ss_cold, sample 4).
+
+Spread at ss_cold
+   With the sharp clk_s, a review run found 10.85 ps on one element at
+   ss_cold with a spread of 3.4 ps. Moving each device's threshold by
+   10 mV at ss_cold showed the early edge's devices to dominate: the
+   slave's nmos clock devices (1.4 ps), the first buffer's pmos (1.9 ps),
+   the second buffer's nmos (1.5 ps), the slave's nmos data devices
+   (0.6 ps) and the output pmos (0.8 ps), against under 0.2 ps for the
+   late edge's. The two clock devices became one under both sides, whose
+   mismatch moves both edges alike, and the other three went to 4 um. The
+   worst unary cell at ss_cold went from 7.0 to 5.4 ps over samples 1 to
+   4, with a spread of 2.2 ps.
