@@ -4,8 +4,8 @@ file mkdir $build
 source layout/paint.tcl
 
 set width 8.6
-set height 21.18
-set pitch 1.19
+set height 29.17
+set pitch 1.02
 set first 0.73
 
 proc via {level x y} {
@@ -76,9 +76,9 @@ proc stripe {x y1 y2} {
     rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
-# metal1 across the facing stripes of columns i and i+1
-proc bridge {i y1 y2} {
-    rect m1 [expr {[right [col $i]] - 0.13}] $y1 [expr {[left [col [expr {$i + 1}]]] + 0.13}] $y2
+# metal1 across two facing stripes
+proc bridge {x1 x2 y1 y2} {
+    rect m1 [expr {min($x1, $x2) - 0.13}] $y1 [expr {max($x1, $x2) + 0.13}] $y2
 }
 
 proc gate {x y1 y2} {
@@ -100,326 +100,305 @@ proc fet {name type w nf x y side} {
         topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 }
 
+# x on the half being drawn, the right half being the left one mirrored
+set side 1
+proc X {x} {
+    expr {$::side > 0 ? $x : $::width - $x}
+}
+
 load driver -silent
 
 # rails and wells
 rail p 0 0.48
-rail n 4.85 5.33
-rail p 9.04 9.52
-rail n 14.3 14.78
-rail p 20.7 $height
-rect nwell 0 3.0 $width 7.2
-rect nwell 0 11.4 $width 17.6
-rect m2 0 1.95 $width 2.25
-rect m2 0 18.57 $width 19.27
+rail n 7.28 7.76
+rail p 12.77 13.25
+rail n 22.29 22.77
+rail p 28.69 $height
+rect nwell 0 3.2 $width 9.6
+rect nwell 0 17.0 $width 25.59
+rect m2 0 2.94 $width 3.24
+rect m2 0 26.56 $width 27.26
 
-# master latch and clock inverter
-# Gates shared by the pmos above and the nmos below. The clk_l rail runs
-# through the gate channel.
-foreach {i upper lower w} {0 M1 M2 0.5 1 M4 M13 0.5 2 M14 M3 0.5 3 M5 M7 1 4 M6 M8 1 5 M9 M11 1 6 M10 M12 1} {
-    fet $upper pmos 1 1 [col $i] 3.57 down
-    fet $lower nmos $w 1 [col $i] 1.78 up
-    gate [col $i] 1.92 3.43
+# band rows: nmos gate edges face up at y_n, pmos face down at y_p, or the reverse
+set clock_n 2.28
+set clock_p 4.0
+set master_p 8.56
+set master_n 11.47
+set slave_n 15.55
+set slave_p 18.01
+
+# Each half of the latch, buffers and output stage is drawn once and mirrored
+# about the centre line, wiring included: an element must turn on and off
+# after the same delay, so q and qb, the gate drives and gp and gn see the
+# same parasitics. Nets that cross the centre (m and mb, q and qb, the gate
+# drives) run on two tracks, and each riser spans both tracks so that both
+# nets get the same lengths and the same crossings.
+foreach side {1 -1} {
+    if {$side > 0} {
+        set names {M11 M12 M7 M9 M8 M10 M32 M33 M31 M34 M37 M38 M35 M36 M28 M29 M27 M30}
+        set cross_master 9.34
+        set cross_slave 10.24
+    } else {
+        set names {M17 M18 M13 M15 M14 M16 M24 M25 M23 M26 M41 M42 M39 M40 M20 M21 M19 M22}
+        set cross_master 9.79
+        set cross_slave 10.69
+    }
+    lassign $names write clocked master_p0 master_n0 set_p set_n keep_clocked_p keep_clocked_n \
+        keep_p keep_n drive_p drive_n mid_p mid_n pass_p pass_n hold_p hold_n
+
+    # write stack: m, m_write, vss
+    fet $write nmos 1 1 [X [col 0]] $clock_n up
+    fet $clocked nmos 1 1 [X [col 1]] $clock_n up
+    bridge [X [right [col 0]]] [X [left [col 1]]] 1.45 1.75
+    stripe [X [right [col 1]]] 0.4 1.4
+    gate [X [col 1]] 2.42 2.76
+
+    # master nand: m pulled up by two pmos, down through two nmos
+    fet $master_p0 pmos 0.5 1 [X [col 0]] $master_p up
+    fet $set_p pmos 0.5 1 [X [col 1]] $master_p up
+    fet $master_n0 nmos 1 1 [X [col 0]] $master_n down
+    fet $set_n nmos 1 1 [X [col 1]] $master_n down
+    bridge [X [right [col 0]]] [X [left [col 1]]] 8.15 8.47
+    bridge [X [right [col 0]]] [X [left [col 1]]] 11.6 11.8
+    stripe [X [left [col 0]]] 7.7 8.2
+    stripe [X [right [col 1]]] 7.7 8.2
+    stripe [X [right [col 1]]] 12.3 12.85
+    gate [X [col 0]] 8.7 11.33
+    gate [X [col 1]] 8.7 11.33
+
+    # keeper: qb held through clocked pmos and nmos
+    fet $keep_clocked_p pmos 0.5 1 [X [col 2]] $master_p up
+    fet $keep_p pmos 0.5 1 [X [col 3]] $master_p up
+    fet $keep_clocked_n nmos 0.5 1 [X [col 2]] $master_n down
+    fet $keep_n nmos 0.5 1 [X [col 3]] $master_n down
+    bridge [X [right [col 2]]] [X [left [col 3]]] 8.15 8.47
+    bridge [X [right [col 2]]] [X [left [col 3]]] 11.55 11.9
+    stripe [X [right [col 3]]] 7.7 8.2
+    stripe [X [right [col 3]]] 11.85 12.85
+    gate [X [col 2]] 8.7 9.04
+    gate [X [col 2]] 10.99 11.33
+    gate [X [col 3]] 8.7 11.33
+
+    # slave tri-state and buffers
+    fet $drive_n nmos 2 1 [X [col 0]] $slave_n up
+    fet $mid_n nmos 1 1 [X [col 1]] $slave_n up
+    fet $pass_n nmos 2 1 [X [col 2]] $slave_n up
+    fet $hold_n nmos 2 1 [X [col 3]] $slave_n up
+    fet $drive_p pmos 4 1 [X [col 0]] $slave_p down
+    fet $mid_p pmos 2 1 [X [col 1]] $slave_p down
+    fet $pass_p pmos 4 1 [X [col 2]] $slave_p down
+    fet $hold_p pmos 4 1 [X [col 3]] $slave_p down
+    bridge [X [right [col 2]]] [X [left [col 3]]] 14.3 14.7
+    bridge [X [right [col 2]]] [X [left [col 3]]] 20.5 21.0
+    foreach x [list [left [col 0]] [right [col 3]]] {
+        stripe [X $x] 13.17 13.7
+        stripe [X $x] 21.9 22.35
+    }
+    stripe [X [right [col 1]]] 13.17 14.7
+    stripe [X [right [col 1]]] 19.9 22.35
+    gate [X [col 0]] 15.69 17.87
+    gate [X [col 1]] 15.69 17.87
+    gate [X [col 3]] 15.69 17.87
+    gate [X [col 2]] 15.69 16.03
+    gate [X [col 2]] 17.53 17.87
+
+    # m: write stack, nand and slave gate
+    set node [X [gap 0]]
+    via 1 [X [left [col 0]]] 1.8
+    track 1.8 [X [left [col 0]]] $node
+    via 2 $node 1.8
+    hop $node 8.31
+    via 1 [X [left [col 0]]] 11.95
+    track 11.95 [X [left [col 0]]] $node
+    via 2 $node 11.95
+    riser $node 1.8 11.95
+    via 2 $node $cross_master
+    track $cross_master $node [X [col 7]]
+    via 1 [X [col 7]] $cross_master
+    set slave_gate [X [gap 2]]
+    via 2 $slave_gate $cross_master
+    riser $slave_gate 9.34 16.33
+    via 2 $slave_gate 16.33
+    track 16.33 $slave_gate [X [col 3]]
+    via 1 [X [col 3]] 16.33
+
+    # qb: slave output, keeper and buffer input, across to the other keeper
+    set node [X [left [col 2]]]
+    hop $node 8.31
+    hop $node 11.72
+    hop $node 14.2
+    hop $node 18.5
+    riser $node 8.31 18.5
+    via 2 $node $cross_slave
+    track $cross_slave $node [X [col 4]]
+    via 1 [X [col 4]] $cross_slave
+    via 2 $node 16.78
+    track 16.78 $node [X [col 1]]
+    via 1 [X [col 1]] 16.78
+
+    # gp_mid
+    set node [X [left [col 1]]]
+    hop $node 15.05
+    hop $node 19.1
+    riser $node 15.05 19.1
+    via 2 $node 17.23
+    track 17.23 $node [X [col 0]]
+    via 1 [X [col 0]] 17.23
+
+    # setb or clrb, up from the bottom edge
+    set node [X [col 1]]
+    rect m3 [expr {$node - 0.1}] 0 [expr {$node + 0.1}] 9.04
+    hop $node 8.89
 }
-stripe [right [col 0]] 0.4 1.4
-foreach x [list [right [col 4]] [right [col 6]]] {
-    stripe $x 0.4 0.9
+set side 1
+
+# clock and data inverters, in the middle of the write stacks' row
+fet M6 nmos 0.5 1 [col 2] $clock_n up
+fet M2 nmos 1.5 1 [col 3] $clock_n up
+fet M4 nmos 1 1 [col 4] $clock_n up
+fet M5 pmos 1 1 [col 2] $clock_p down
+fet M1 pmos 3 1 [col 3] $clock_p down
+fet M3 pmos 2 1 [col 4] $clock_p down
+foreach i {2 3 4} {
+    gate [col $i] 2.42 3.86
 }
-foreach x [list [right [col 0]] [left [col 3]] [right [col 4]] [left [col 5]] [right [col 6]]] {
-    stripe $x 4.45 4.9
+stripe [right [col 2]] 0.4 1.9
+stripe [left [col 3]] 0.4 0.9
+stripe [right [col 4]] 0.4 1.4
+stripe [right [col 2]] 4.9 7.4
+stripe [left [col 3]] 6.9 7.4
+stripe [right [col 4]] 5.9 7.4
+
+# clk_l in, clkb and clk_s up the centre to both halves
+via 1 [col 3] 3.09
+set clkb_x [right [col 3]]
+set clk_s_x [left [col 4]]
+hop $clkb_x 1.5
+hop $clkb_x 5.0
+hop $clk_s_x 2.0
+hop $clk_s_x 4.5
+riser $clkb_x 1.5 17.68
+riser $clk_s_x 2.0 15.88
+via 2 $clkb_x 2.61
+track 2.61 [col 1] [col 6]
+foreach i {1 4 6} {
+    via 1 [col $i] 2.61
 }
-
-# clk_l and clkb
-via 1 [col 0] 2.1
-via 1 [col 1] 2.1
-via 2 [col 1] 2.1
-riser [col 1] 2.1 7.45
-rect m1 0.12 1.45 [expr {[left [col 0]] + 0.13}] 1.71
-rect m1 0.12 1.45 0.36 3.9
-rect m1 0.12 3.64 [expr {[left [col 0]] + 0.13}] 3.9
-via 1 0.25 2.6
-rect m2 0.105 2.5 [expr {[col 2] + 0.15}] 2.7
-via 1 [col 2] 2.6
-via 2 [col 0] 2.6
-riser [col 0] 2.6 7.45
-
-# master
-bridge 1 1.2 1.71
-rect m1 [expr {[gap 1] - 0.15}] 1.2 [expr {[gap 1] + 0.15}] 3.9
-bridge 1 3.64 3.9
-via 1 [gap 1] 3.05
-track 3.05 [gap 1] [col 3]
-via 1 [col 3] 3.05
-
-# d
-rect m3 [expr {[col 2] - 0.1}] 0 [expr {[col 2] + 0.1}] 4.45
-via 1 [left [col 1]] 4.3
-track 4.3 [left [col 1]] [col 2]
-via 2 [col 2] 4.3
-via 1 [right [col 2]] 1.5
-track 1.5 [col 2] [right [col 2]]
-via 2 [col 2] 1.5
-
-# master_b, up to the slave over the vddd rail
-via 1 [left [col 3]] 1.5
-track 1.5 [left [col 3]] [gap 3]
-via 2 [gap 3] 1.5
-bridge 3 4.15 4.5
-hop [gap 3] 4.3
-via 2 [gap 3] 2.6
-track 2.6 [gap 3] [col 5]
-via 1 [col 5] 2.6
-riser [gap 3] 1.5 5.09
-via 2 [gap 3] 5.09
-track 5.09 [gap 0] [gap 3]
-via 2 [gap 0] 5.09
-riser [gap 0] 5.09 8.45
-
-# master_tail, keep_tail
-bridge 3 1.2 1.4
-bridge 5 1.2 1.4
-
-# master_keep
-stripe [left [col 1]] 0.9 1.4
-via 1 [left [col 1]] 1.05
-via 1 [left [col 5]] 1.05
-track 1.05 [left [col 1]] [left [col 5]]
-via 2 [gap 4] 1.05
-bridge 5 3.64 4.0
-via 1 [right [col 2]] 3.85
-via 1 [gap 5] 3.85
-track 3.85 [right [col 2]] [gap 5]
-via 2 [gap 4] 3.85
-riser [gap 4] 1.05 3.85
-
-# clrb and setb from the bottom edge
-rect m3 [expr {[col 5] - 0.1}] 0 [expr {[col 5] + 0.1}] 7.6
-via 2 [col 5] 3.05
-track 3.05 [col 4] [col 5]
-via 1 [col 4] 3.05
-rect m3 [expr {[gap 5] - 0.1}] 0 [expr {[gap 5] + 0.1}] 7.15
-via 2 [gap 5] 3.05
-track 3.05 [gap 5] [col 6]
-via 1 [col 6] 3.05
-
-# slave latch
-foreach {i lower upper w} {0 M16 M25 0.5 1 M26 M15 0.5 2 M17 M19 1 3 M18 M20 1 4 M21 M23 1 5 M22 M24 1} {
-    fet $lower pmos 1 1 [col $i] 6.63 up
-    fet $upper nmos $w 1 [col $i] 7.74 down
-    gate [col $i] 6.77 7.60
-}
-foreach x [list [left [col 2]] [right [col 3]] [left [col 4]] [right [col 5]]] {
-    stripe $x 5.25 5.75
-}
-foreach x [list [right [col 3]] [right [col 5]]] {
-    stripe $x 8.62 9.1
+foreach {y x_from} [list 8.89 $clk_s_x 11.14 $clkb_x 15.88 $clk_s_x 17.68 $clkb_x] {
+    via 2 $x_from $y
+    track $y [col 2] [col 5]
+    via 1 [col 2] $y
+    via 1 [col 5] $y
 }
 
-# gate inputs from below
-hop [col 0] 7.45
-hop [col 1] 7.45
-hop [col 5] 7.45
-via 2 [gap 5] 7.0
-track 7.0 [col 3] [gap 5]
-via 1 [col 3] 7.0
+# db, and d from the bottom edge
+set node [left [col 2]]
+hop $node 2.03
+hop $node 4.5
+riser $node 2.03 4.5
+via 2 $node 4.02
+track 4.02 $node [col 0]
+via 1 [col 0] 4.02
+gate [col 0] 2.42 4.17
+set d_x [col 5]
+rect m3 [expr {$d_x - 0.1}] 0 [expr {$d_x + 0.1}] 3.72
+via 2 $d_x 3.57
+track 3.57 [col 2] [col 7]
+via 1 [col 2] 3.57
+via 1 [col 7] 3.57
+gate [col 7] 2.42 3.72
 
-# slave
-bridge 0 6.3 6.56
-rect m1 [expr {[gap 0] - 0.15}] 6.3 [expr {[gap 0] + 0.15}] 8.07
-bridge 0 7.81 8.07
-via 1 [gap 0] 7.0
-track 7.0 [gap 0] [col 2]
-via 1 [col 2] 7.0
-
-# master_b into the slave pass gate
-via 1 [left [col 0]] 5.9
-track 5.9 [left [col 0]] [gap 0]
-via 2 [gap 0] 5.9
-stripe [right [col 1]] 8.1 8.6
-via 1 [right [col 1]] 8.45
-track 8.45 [gap 0] [right [col 1]]
-via 2 [gap 0] 8.45
-
-# slave_keep
-via 1 [left [col 0]] 8.0
-via 1 [left [col 4]] 8.0
-track 8.0 [left [col 0]] [col 4]
-via 2 [col 4] 8.0
-bridge 4 5.7 6.05
-via 1 [right [col 1]] 5.9
-via 1 [gap 4] 5.9
-track 5.9 [right [col 1]] [gap 4]
-via 2 [col 4] 5.9
-riser [col 4] 5.9 8.0
-
-# q, up to the buffer
-bridge 2 6.2 6.56
-hop [gap 2] 6.35
-via 1 [left [col 2]] 8.45
-track 8.45 [left [col 2]] [gap 2]
-via 2 [gap 2] 8.45
-via 2 [gap 2] 7.45
-track 7.45 [gap 2] [col 4]
-via 1 [col 4] 7.45
-riser [gap 2] 6.35 11.15
-
-# q_tail, slave_tail
-bridge 2 8.3 8.67
-bridge 4 8.3 8.67
-
-# phase splitter
-# The always-on pass gate (gp_drive) and the gn inverter sit mirrored about the
-# cell centre, with the qb buffer between them.
-set pass 2.2
-set buffer 4.3
+# output stage
+# The gn half is the mirror image of the gp half. The gate drives cross the
+# centre on two tracks, and both risers and both pmos gate stubs span the two
+# tracks, so each drive gets the same lengths and crosses the other once.
 set pullup_x 1.4
 set half_x 2.765
 set output_x 2.2
-set invert [expr {$width - $pass}]
-fet M30 pmos 2 1 $pass 12.0 down
-fet M29 nmos 1 1 $pass 10.82 up
-fet M27 pmos 2 1 $buffer 12.0 down
-fet M28 nmos 1 1 $buffer 10.82 up
-fet M31 pmos 2 1 $invert 12.0 down
-fet M32 nmos 1 1 $invert 10.82 up
-gate $buffer 10.96 11.86
-gate $invert 10.96 11.86
-foreach x [list [right $buffer] [left $invert]] {
-    stripe $x 9.45 9.95
-    stripe $x 13.88 14.35
-}
-
-# q into the buffer, qb out to both sides
-via 2 [gap 2] 11.15
-track 11.15 [gap 2] $buffer
-via 1 $buffer 11.15
-rect m1 [expr {[right $pass] - 0.13}] 10.45 [expr {[left $buffer] + 0.13}] 10.75
-rect m1 3.1 10.45 3.4 12.37
-rect m1 [expr {[right $pass] - 0.13}] 12.07 [expr {[left $buffer] + 0.13}] 12.37
-via 1 3.25 11.65
-track 11.65 3.25 $invert
-via 1 $invert 11.65
-
-# pass gate tied on: nmos gate to vddd, pmos gate to vss
-rect m1 [expr {$pass - 0.15}] 10.96 [expr {$pass + 0.15}] 11.27
-via 1 $pass 11.15
-track 11.15 0.4 $pass
-via 2 0.4 11.15
-riser 0.4 11.15 14.54
-via 2 0.4 14.54
-via 1 0.4 14.54
-rect m2 0.2 14.34 0.6 14.74
-rect m1 [expr {$pass - 0.15}] 11.545 [expr {$pass + 0.15}] 11.86
-via 1 $pass 11.65
-track 11.65 0.9 $pass
-via 2 0.9 11.65
-riser 0.9 9.28 11.65
-via 2 0.9 9.28
-via 1 0.9 9.28
-track 9.28 0.9 0.9
-
-# gp_drive and gn_drive, outer stripes up to the output stage
-foreach {x riser_x} [list [left $pass] $pullup_x [right $invert] [expr {$width - $pullup_x}]] {
-    set x1 [expr {min($x - 0.13, $riser_x - 0.15)}]
-    set x2 [expr {max($x + 0.13, $riser_x + 0.15)}]
-    rect m1 $x1 10.45 $x2 10.75
-    rect m1 [expr {$riser_x - 0.15}] 10.45 [expr {$riser_x + 0.15}] 12.37
-    rect m1 $x1 12.07 $x2 12.37
-    hop $riser_x 12.22
-}
-riser $pullup_x 12.22 17.37
-riser [expr {$width - $pullup_x}] 12.22 17.82
-
-# output stage
-# The gn half is the mirror image of the gp half, wiring included, except that
-# gp_drive crosses the centre one track below gn_drive.
+set crossing_p 25.36
+set crossing_n 25.81
 foreach side {1 -1} {
     if {$side > 0} {
-        set centre 0
-        set names {M33 M35 M34}
+        set names {M43 M45 M44}
+        set crossing $crossing_p
     } else {
-        set centre $width
-        set names {M36 M38 M37}
+        set names {M46 M48 M47}
+        set crossing $crossing_n
     }
-    set pullup [expr {$centre + $side * $pullup_x}]
-    set half [expr {$centre + $side * $half_x}]
-    set output [expr {$centre + $side * $output_x}]
-    set low_p [expr {$centre + $side * 3.02}]
-    set low_n [expr {$centre + $side * 1.145}]
-    set drain_n [expr {$centre + $side * 1.655}]
-    set outer [expr {$centre + $side * 0.89}]
-    set inner [expr {$centre + $side * 1.91}]
-    set drain_p [expr {$centre + $side * 2.51}]
+    set pullup [X $pullup_x]
+    set half [X $half_x]
+    set output [X $output_x]
+    set low_p [X 3.02]
+    set low_n [X 1.145]
+    set drain_n [X 1.655]
+    set outer [X 0.89]
+    set inner [X 1.91]
+    set drain_p [X 2.51]
 
-    fet [lindex $names 0] pmos 2 2 $pullup 17.08 up
-    fet [lindex $names 1] pmos 1 1 $half 17.08 up
-    fet [lindex $names 2] nmos 1 1 $pullup 19.4 down
-    stripe $pullup 14.7 15.2
+    fet [lindex $names 0] pmos 2 2 $pullup 25.07 up
+    fet [lindex $names 1] pmos 2 1 $half 25.07 up
+    fet [lindex $names 2] nmos 1 1 $pullup 27.39 down
+    stripe $pullup 22.69 23.19
 
     # gate bar of the two fingers, up to the pull-down nmos
-    rect m1 [expr {$pullup - 0.385}] 17.22 [expr {$pullup + 0.385}] 17.475
-    gate $pullup 17.22 19.26
+    rect m1 [expr {$pullup - 0.385}] 25.21 [expr {$pullup + 0.385}] 25.465
+    gate $pullup 25.21 27.25
+    gate $half 25.21 25.915
 
     # drains to the output line
-    rect m1 [expr {min($inner, $drain_p) - 0.13}] 16.15 [expr {max($inner, $drain_p) + 0.13}] 16.45
-    via 1 $outer 16.8
-    via 1 $inner 16.8
-    track 16.8 $outer $output
-    via 2 $output 16.8
-    via 1 $drain_n 20.05
-    track 20.05 $drain_n $output
-    via 2 $output 20.05
-    rect m3 [expr {$output - 0.1}] 16.65 [expr {$output + 0.1}] $height
+    rect m1 [expr {min($inner, $drain_p) - 0.13}] 24.14 [expr {max($inner, $drain_p) + 0.13}] 24.44
+    via 1 $outer 24.79
+    via 1 $inner 24.79
+    track 24.79 $outer $output
+    via 2 $output 24.79
+    via 1 $drain_n 28.04
+    track 28.04 $drain_n $output
+    via 2 $output 28.04
+    rect m3 [expr {$output - 0.1}] 24.64 [expr {$output + 0.1}] $height
 
     # sources to vlow
-    hop $low_p 16.8
-    riser $low_p 16.8 18.92
-    via 2 $low_p 18.92
-    via 1 $low_n 19.7
-    rect m2 [expr {$low_n - 0.1}] 19.2 [expr {$low_n + 0.1}] 19.85
+    hop $low_p 24.79
+    riser $low_p 24.79 26.91
+    via 2 $low_p 26.91
+    via 1 $low_n 27.69
+    rect m2 [expr {$low_n - 0.1}] 27.19 [expr {$low_n + 0.1}] 27.84
+
+    # gate drive from the buffer, to its own stage and across to the other
+    # half's pmos pull-down
+    set node [X [right [col 0]]]
+    hop $node 14.2
+    hop $node 18.5
+    riser $node 14.2 $crossing_n
+    via 2 $node $crossing
+    track $crossing $node [X [expr {$::width - $half_x}]]
+    via 1 $pullup $crossing
+    via 1 [X [expr {$::width - $half_x}]] $crossing
 }
+set side 1
 
-# gate drives, each to its own pull-up and pull-down and across to the
-# other half's pmos pull-down
-set crossing_p 17.37
-set crossing_n 17.82
-set mirror_pullup [expr {$width - $pullup_x}]
-set mirror_half [expr {$width - $half_x}]
-rect m1 [expr {$mirror_half - 0.15}] 17.22 [expr {$mirror_half + 0.15}] 17.53
-rect m1 [expr {$half_x - 0.15}] 17.22 [expr {$half_x + 0.15}] 17.925
-via 2 $pullup_x $crossing_p
-via 1 $pullup_x $crossing_p
-track $crossing_p $pullup_x $mirror_half
-via 1 $mirror_half $crossing_p
-via 2 $mirror_pullup $crossing_n
-via 1 $mirror_pullup $crossing_n
-track $crossing_n $half_x $mirror_pullup
-via 1 $half_x $crossing_n
-
-# vss and vddd rails joined on metal3 at the right edge, the vddd strap clear
-# of the gn_drive riser to keep the two gate drives alike
-set vss_x 8.39
-set vddd_x 7.96
-foreach y {0.24 9.28 20.94} {
+# vss and vddd rails joined on metal3 at the two edges
+set vss_x 0.21
+set vddd_x 8.39
+foreach y {0.24 13.01 28.93} {
     strap_tap $vss_x $y
 }
-rect m3 [expr {$vss_x - 0.1}] 0.09 [expr {$vss_x + 0.1}] 21.09
-foreach y {5.09 14.54} {
+rect m3 [expr {$vss_x - 0.1}] 0.09 [expr {$vss_x + 0.1}] [expr {$height - 0.09}]
+foreach y {7.52 22.53} {
     strap_tap $vddd_x $y
 }
-rect m3 [expr {$vddd_x - 0.1}] 4.94 [expr {$vddd_x + 0.1}] 14.69
+rect m3 [expr {$vddd_x - 0.1}] 7.17 [expr {$vddd_x + 0.1}] 22.88
 
 # ports, in the schematic's order
-label_port vddd m1 0 4.85 $width 5.33
+label_port vddd m1 0 7.28 $width 7.76
 label_port vss m1 0 0 $width 0.48
-label_port vlow m2 0 18.57 $width 19.27
-label_port clk_l m2 0 1.95 $width 2.25
-label_port d m3 [expr {[col 2] - 0.1}] 0 [expr {[col 2] + 0.1}] 0.3
-label_port setb m3 [expr {[gap 5] - 0.1}] 0 [expr {[gap 5] + 0.1}] 0.3
-label_port clrb m3 [expr {[col 5] - 0.1}] 0 [expr {[col 5] + 0.1}] 0.3
+label_port vlow m2 0 26.56 $width 27.26
+label_port clk_l m2 0 2.94 $width 3.24
+label_port d m3 [expr {$d_x - 0.1}] 0 [expr {$d_x + 0.1}] 0.3
+label_port setb m3 [expr {[col 1] - 0.1}] 0 [expr {[col 1] + 0.1}] 0.3
+label_port clrb m3 [expr {[col 6] - 0.1}] 0 [expr {[col 6] + 0.1}] 0.3
 set mirror_output [expr {$width - $output_x}]
-label_port gp m3 [expr {$output_x - 0.1}] 20.88 [expr {$output_x + 0.1}] $height
-label_port gn m3 [expr {$mirror_output - 0.1}] 20.88 [expr {$mirror_output + 0.1}] $height
+label_port gp m3 [expr {$output_x - 0.1}] [expr {$height - 0.3}] [expr {$output_x + 0.1}] $height
+label_port gn m3 [expr {$mirror_output - 0.1}] [expr {$height - 0.3}] [expr {$mirror_output + 0.1}] $height
 
 write_layout $build driver
 quit -noprompt
