@@ -115,9 +115,10 @@ rail p 12.77 13.25
 rail n 22.29 22.77
 rail p 28.69 $height
 rect nwell 0 3.2 $width 9.6
-rect nwell 0 17.0 $width 25.59
+rect nwell 0 17.0 $width 26.0
 rect m2 0 2.94 $width 3.24
-rect m2 0 26.56 $width 27.26
+rect m2 0 24.75 $width 24.95
+rect m2 0 26.22 $width 26.92
 
 # band rows: nmos gate edges face up at y_n, pmos face down at y_p, or the reverse
 set clock_n 2.28
@@ -137,11 +138,11 @@ foreach side {1 -1} {
     if {$side > 0} {
         set names {M11 M12 M7 M9 M8 M10 M32 M33 M31 M34 M37 M38 M35 M36 M28 M29 M27 M30}
         set cross_master 9.34
-        set cross_slave 10.24
+        set cross_slave 9.79
     } else {
         set names {M17 M18 M13 M15 M14 M16 M24 M25 M23 M26 M41 M42 M39 M40 M20 M21 M19 M22}
-        set cross_master 9.79
-        set cross_slave 10.69
+        set cross_master 10.69
+        set cross_slave 10.24
     }
     lassign $names write clocked master_p0 master_n0 set_p set_n keep_clocked_p keep_clocked_n \
         keep_p keep_n drive_p drive_n mid_p mid_n pass_p pass_n hold_p hold_n
@@ -312,6 +313,8 @@ gate [col 7] 2.42 3.72
 # The gn half is the mirror image of the gp half. The gate drives cross the
 # centre on two tracks, and both risers and both pmos gate stubs span the two
 # tracks, so each drive gets the same lengths and crosses the other once.
+# A second vlow rail lies as far below the lower track as the vlow rail lies
+# above the upper one, to give the two tracks the same neighbours.
 set pullup_x 1.4
 set half_x 2.765
 set output_x 2.2
@@ -347,21 +350,22 @@ foreach side {1 -1} {
 
     # drains to the output line
     rect m1 [expr {min($inner, $drain_p) - 0.13}] 24.14 [expr {max($inner, $drain_p) + 0.13}] 24.44
-    via 1 $outer 24.79
-    via 1 $inner 24.79
-    track 24.79 $outer $output
-    via 2 $output 24.79
+    via 1 $outer 23.6
+    via 1 $inner 23.6
+    track 23.6 $outer $output
+    via 2 $output 23.6
     via 1 $drain_n 28.04
     track 28.04 $drain_n $output
     via 2 $output 28.04
-    rect m3 [expr {$output - 0.1}] 24.64 [expr {$output + 0.1}] $height
+    rect m3 [expr {$output - 0.1}] 23.45 [expr {$output + 0.1}] $height
 
     # sources to vlow
-    hop $low_p 24.79
-    riser $low_p 24.79 26.91
-    via 2 $low_p 26.91
+    hop $low_p 23.6
+    riser $low_p 23.6 26.57
+    via 2 $low_p 24.85
+    via 2 $low_p 26.57
     via 1 $low_n 27.69
-    rect m2 [expr {$low_n - 0.1}] 27.19 [expr {$low_n + 0.1}] 27.84
+    rect m2 [expr {$low_n - 0.1}] 26.9 [expr {$low_n + 0.1}] 27.84
 
     # gate drive from the buffer, to its own stage and across to the other
     # half's pmos pull-down
@@ -376,7 +380,8 @@ foreach side {1 -1} {
 }
 set side 1
 
-# vss and vddd rails joined on metal3 at the two edges
+# vss and vddd rails joined on metal3 at the two edges, both straps the full
+# height so that the two gate drive risers beside them see the same
 set vss_x 0.21
 set vddd_x 8.39
 foreach y {0.24 13.01 28.93} {
@@ -386,12 +391,12 @@ rect m3 [expr {$vss_x - 0.1}] 0.09 [expr {$vss_x + 0.1}] [expr {$height - 0.09}]
 foreach y {7.52 22.53} {
     strap_tap $vddd_x $y
 }
-rect m3 [expr {$vddd_x - 0.1}] 7.17 [expr {$vddd_x + 0.1}] 22.88
+rect m3 [expr {$vddd_x - 0.1}] 0.09 [expr {$vddd_x + 0.1}] [expr {$height - 0.09}]
 
 # ports, in the schematic's order
 label_port vddd m1 0 7.28 $width 7.76
 label_port vss m1 0 0 $width 0.48
-label_port vlow m2 0 26.56 $width 27.26
+label_port vlow m2 0 26.22 $width 26.92
 label_port clk_l m2 0 2.94 $width 3.24
 label_port d m3 [expr {$d_x - 0.1}] 0 [expr {$d_x + 0.1}] 0.3
 label_port setb m3 [expr {[col 1] - 0.1}] 0 [expr {[col 1] + 0.1}] 0.3
