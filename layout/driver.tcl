@@ -117,6 +117,15 @@ rail p 28.69 $height
 rect nwell 0 3.2 $width 9.6
 rect nwell 0 17.0 $width 26.0
 rect m2 0 2.94 $width 3.24
+
+# The outer pmos of the two latch bands sit 0.145 um from the edges, so their
+# pSD would stop 0.29 um from the neighbour's (pSD.b). Carry it to the edges,
+# where it merges with the neighbour's.
+set hints {}
+foreach {y1 y2} {7.88 8.74 17.83 22.19} {
+    lappend hints 0 $y1 0.16 $y2 [expr {$width - 0.16}] $y1 $width $y2
+}
+property MASKHINTS_PSD $hints
 rect m2 0 24.75 $width 24.95
 rect m2 0 26.22 $width 26.92
 
