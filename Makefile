@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := bias unit switch driver clkbuf
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists logic model flow stimulus layout hold test pytest rules signoff-core signoff-driver signoff-clkbuf signoff-macro clean
+.PHONY: all netlists logic model flow stimulus layout hold test pytest rules signoff-core signoff-driver signoff-clkbuf signoff-bias signoff-macro clean
 all: netlists netlist/core.spice logic model stimulus layout build/wires.spice
 
 # leaf cells
@@ -66,7 +66,7 @@ build/model/Vharness: $(MODEL_SOURCES) | build
 # layout
 # Each script writes its own folder of Magic cells under build/layout, so the
 # three can run side by side.
-LAYOUTS := core driver clkbuf
+LAYOUTS := core driver clkbuf bias
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -74,6 +74,13 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl | build
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout_$*.log 2>&1
 	test -s $@ || { tail -n 20 build/layout_$*.log; false; }
+
+# Magic writes the bias's rppd resistors without their EXTBlock
+build/layout/bias.gds: layout/bias.tcl layout/paint.tcl layout/extblock.py | build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout_bias.log 2>&1
+	test -s $@ || { tail -n 20 build/layout_bias.log; false; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # top-level wire loads from the floorplan, for every deck that holds the drivers
 build/wires.spice: layout/floorplan.py $(LAYOUTS:%=build/layout/%.gds)
@@ -98,10 +105,10 @@ build:
 hold: all
 	signoff sim signoff/iritxdac.toml hold --corner tt,ss_cold,ff_hot --out build/hold
 
-# The tests, the rule check, the hold bench and the four configurations run
+# The tests, the rule check, the hold bench and the five configurations run
 # side by side, each target's output printed whole when it ends.
 test: all
-	$(MAKE) --output-sync=target -j7 pytest rules hold signoff-core signoff-driver signoff-clkbuf signoff-macro
+	$(MAKE) --output-sync=target -j8 pytest rules hold signoff-core signoff-driver signoff-clkbuf signoff-bias signoff-macro
 
 pytest: all
 	$(PYTHON) -m pytest -q -n auto tests
@@ -117,6 +124,9 @@ signoff-driver: all
 
 signoff-clkbuf: all
 	signoff run signoff/clkbuf.toml
+
+signoff-bias: all
+	signoff run signoff/bias.toml
 
 signoff-macro: all
 	signoff run signoff/iritxdac.toml

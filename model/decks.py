@@ -32,6 +32,7 @@ xref vdda iref refsource
 xbias vdda vddd 0 iref en fast vbn vcn ivlow bias
 xclkbuf vddd 0 clk en ivlow clk_l vlow clkbuf
 xcore outp outn vbn vcn 0 {gates} core
+xbias_wires 0 vbn vcn ivlow en fast bias_wires
 
 * loads, sensed between the resistor and the pin
 xrp loadp vdda 0 rppd w=20e-6 l=3.58e-6 b=0
@@ -113,6 +114,11 @@ def static_deck(header, netlist, root, fast_ns, stop_ns):
         "let ripple_p_full = real(i(vsensep))",
         "let ripple_n_full = real(i(vsensen))",
         "print ripple_p_full ripple_n_full",
+        "",
+        "* output noise at full scale, where the bias's noise reaches the output",
+        "noise v(diff) vdda dec 10 1k 100meg",
+        "let noise_full_rms = onoise_total",
+        "print noise_full_rms",
         "",
         "* vdda ripple gain and output noise over the first Nyquist zone, at mid-scale",
         "alter vcode dc = 128",
