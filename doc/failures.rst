@@ -715,3 +715,43 @@ The slave's clock edge
    driver's load. The worst unary cell read 4 to 5 ps at tt, 5 to 7 ps at
    ss_cold and 2.7 ps at ff_hot (sample 1). Doubling the gate line buffers
    did not improve it (7.6 ps at ss_cold, sample 4).
+
+Redrawn driver
+--------------
+
+The 48-device driver is drawn in four bands on eight columns, each half
+the mirror image of the other. The checks below are signoff's drc and lvs
+and `signoff extract` on the commits named, and the kit's three decks by
+hand on three abutted copies.
+
+Coordinates off Magic's grid
+   The first drawing placed the eight columns on a 1.075 um pitch from
+   0.5375 um, so that stripes and risers fell on 2.5 nm steps. Magic
+   snapped them to its 5 nm grid: three Metal3 risers came out narrower
+   than 0.2 um (M3.a), and LVS found 42 nets against 32, with gates of d
+   and clrb among those left open. The pitch is now 1.02 um from 0.73 um,
+   which puts every coordinate on the grid and keeps the outer pmos' NWell
+   inside the cell. Both checks passed on commit f9d757a.
+
+Unlike neighbours of the crossing nets
+   On commit f9d757a the paired nets extracted unequal wiring: gp_drive
+   5.85 fF against gn_drive 5.66 fF, gp 2.28 fF against gn 2.18 fF, and q
+   5.81 fF against qb 5.84 fF. gp_drive's crossing track ran 0.37 um above
+   the gp output line while gn_drive's ran 0.65 um under vlow, the vss
+   strap ran the full height beside gp_drive's riser while the vddd strap
+   stopped below gn_drive's, and the channel between the master and the
+   keepers gave q a clkb neighbour and qb an mb neighbour. The output line
+   now lies 1.56 um below the crossing, a second vlow rail lies 0.31 um
+   under the lower track as the vlow rail lies above the upper one, both
+   straps run the full height, and the channel's tracks are in a mirrored
+   order (clk_s, m, qb, q, mb, clkb). On commit d279db4 the pairs read
+   6.258 and 6.262 fF, 2.348 and 2.346 fF, 5.873 and 5.881 fF.
+
+pSD joints between abutted drivers
+   Three abutted copies were clean in the kit's main deck, but its maximal
+   deck found pSD.b at four joints: the outer pmos of the two latch bands
+   sit 0.145 um from the edges, so their pSD stopped 0.29 um from the
+   neighbour's. The previous drawing had the same two joints in that
+   deck. Magic has no pSD layer to paint, so a MASKHINTS_PSD property on
+   the cell carries the pSD of those rows to both edges, where it merges
+   with the neighbour's, and the three decks are clean on commit d279db4.
