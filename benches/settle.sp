@@ -80,6 +80,30 @@ xcore outp outn vbn vcn 0
 + gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9
 + gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 core
 
+* Every driver's master holds while clk_l is high, as it is at the operating
+* point, and its two nands alone settle there at their symmetric point, which
+* the slave passes to both gate lines. The master starts at code 0 instead,
+* because the drivers resolving at the first clock edge kick vcn by 0.3 V.
+.ic v(xdriver0.m)=0
+.ic v(xdriver1.m)=0
+.ic v(xdriver2.m)=0
+.ic v(xdriver3.m)=0
+.ic v(xdriver4.m)=0
+.ic v(xdriver5.m)=0
+.ic v(xdriver6.m)=0
+.ic v(xdriver7.m)=0
+.ic v(xdriver8.m)=0
+.ic v(xdriver9.m)=0
+.ic v(xdriver10.m)=0
+.ic v(xdriver11.m)=0
+.ic v(xdriver12.m)=0
+.ic v(xdriver13.m)=0
+.ic v(xdriver14.m)=0
+.ic v(xdriver15.m)=0
+.ic v(xdriver16.m)=0
+.ic v(xdriver17.m)=0
+.ic v(xdriver18.m)=0
+
 * top-level wires, estimated from the floorplan
 xbias_wires 0 vbn vcn ivlow en fast bias_wires
 xwires 0 clk_l vlow gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 gp10 gn10 gp11 gn11 gp12 gn12 gp13 gn13 gp14 gn14 gp15 gn15 gp16 gn16 gp17 gn17 gp18 gn18 wires rails={driver_rails}
