@@ -755,3 +755,18 @@ pSD joints between abutted drivers
    deck. Magic has no pSD layer to paint, so a MASKHINTS_PSD property on
    the cell carries the pSD of those rows to both edges, where it merges
    with the neighbour's, and the three decks are clean on commit d279db4.
+
+Metastable start in the settle bench
+   The first run of signoff/driver.toml read 13.6 to 20.0 ns of settling
+   against 2.5 ns. Hand runs of its tt deck on commit a848576 read 14.7 ns
+   with the driver as a schematic too, and 1.08 ns with the driver of
+   commit db8ef43. At the operating point clk_l is high, so every master
+   holds with its write stacks off, and its two nands settled at their
+   symmetric point (m and mb at 0.55 V), which the transparent slave
+   passed to both gate lines. The 19 drivers resolving at the first clock
+   edge kicked vcn from 0.66 V to 0.97 V and vbn by 32 mV, and both then
+   drifted through their filters for the whole run. A node set on the
+   master did not hold, since the symmetric point is a solution. The settle
+   deck now starts every master at code 0 with an initial condition, and
+   signoff/driver.toml passed on commit e1b7dda with 0.92, 1.03 and
+   0.68 ns at tt, ss_cold and ff_hot.
