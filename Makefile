@@ -91,6 +91,7 @@ build/wires.spice: layout/floorplan.py $(LAYOUTS:%=build/layout/%.gds)
 LAYOUT_PLOT_WIDTH_core = 1200
 LAYOUT_PLOT_WIDTH_driver = 400
 LAYOUT_PLOT_WIDTH_clkbuf = 800
+LAYOUT_PLOT_WIDTH_bias = 1200
 doc/%_layout.png: build/layout/%.gds layout/plot.py doc/curves.py
 	@test -n "$(RUN)" || { echo 'name the run whose GDS this is: RUN="CI run of <date> on commit <hash>"'; false; }
 	$(PYTHON_EXE) layout/plot.py $< build/$*_layout_plot.png --width $(LAYOUT_PLOT_WIDTH_$*)
