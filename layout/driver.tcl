@@ -4,7 +4,7 @@ file mkdir $build
 source layout/paint.tcl
 
 set width 8.6
-set height 29.17
+set height 31.17
 set pitch 1.02
 set first 0.73
 
@@ -112,30 +112,30 @@ load driver -silent
 rail p 0 0.48
 rail n 7.28 7.76
 rail p 12.77 13.25
-rail n 22.29 22.77
-rail p 28.69 $height
+rail n 24.29 24.77
+rail p 30.69 $height
 rect nwell 0 3.2 $width 9.6
-rect nwell 0 17.0 $width 26.0
+rect nwell 0 19.0 $width 28.0
 rect m2 0 2.94 $width 3.24
 
 # The outer pmos of the two latch bands sit 0.145 um from the edges, so their
 # pSD would stop 0.29 um from the neighbour's (pSD.b). Carry it to the edges,
 # where it merges with the neighbour's.
 set hints {}
-foreach {y1 y2} {7.88 8.74 17.83 22.19} {
+foreach {y1 y2} {7.88 8.74 19.83 24.19} {
     lappend hints 0 $y1 0.16 $y2 [expr {$width - 0.16}] $y1 $width $y2
 }
 property MASKHINTS_PSD $hints
-rect m2 0 24.75 $width 24.95
-rect m2 0 26.22 $width 26.92
+rect m2 0 26.75 $width 26.95
+rect m2 0 28.22 $width 28.92
 
 # band rows: nmos gate edges face up at y_n, pmos face down at y_p, or the reverse
 set clock_n 2.28
 set clock_p 4.0
 set master_p 8.56
 set master_n 11.47
-set slave_n 15.55
-set slave_p 18.01
+set slave_n 17.55
+set slave_p 20.01
 
 # Each half of the latch, buffers and output stage is drawn once and mirrored
 # about the centre line, wiring included: an element must turn on and off
@@ -145,16 +145,16 @@ set slave_p 18.01
 # nets get the same lengths and the same crossings.
 foreach side {1 -1} {
     if {$side > 0} {
-        set names {M11 M12 M7 M9 M8 M10 M32 M33 M31 M34 M37 M38 M35 M36 M28 M29 M27 M30}
+        set names {M11 M12 M7 M9 M8 M10 M31 M32 M30 M33 M36 M37 M34 M35 M28 M29 M27}
         set cross_master 9.34
         set cross_slave 9.79
     } else {
-        set names {M17 M18 M13 M15 M14 M16 M24 M25 M23 M26 M41 M42 M39 M40 M20 M21 M19 M22}
+        set names {M17 M18 M13 M15 M14 M16 M24 M25 M23 M26 M40 M41 M38 M39 M20 M21 M19}
         set cross_master 10.69
         set cross_slave 10.24
     }
     lassign $names write clocked master_p0 master_n0 set_p set_n keep_clocked_p keep_clocked_n \
-        keep_p keep_n drive_p drive_n mid_p mid_n pass_p pass_n hold_p hold_n
+        keep_p keep_n drive_p drive_n mid_p mid_n pass_p data_n hold_p
 
     # write stack: m, m_write, vss
     fet $write nmos 1 1 [X [col 0]] $clock_n up
@@ -189,28 +189,28 @@ foreach side {1 -1} {
     gate [X [col 2]] 10.99 11.33
     gate [X [col 3]] 8.7 11.33
 
-    # slave tri-state and buffers
-    fet $drive_n nmos 2 1 [X [col 0]] $slave_n up
+    # slave tri-state over the shared tail, and buffers
+    fet $drive_n nmos 4 1 [X [col 0]] $slave_n up
     fet $mid_n nmos 1 1 [X [col 1]] $slave_n up
-    fet $pass_n nmos 2 1 [X [col 2]] $slave_n up
-    fet $hold_n nmos 2 1 [X [col 3]] $slave_n up
+    fet $data_n nmos 4 1 [X [col 2]] $slave_n up
     fet $drive_p pmos 4 1 [X [col 0]] $slave_p down
-    fet $mid_p pmos 2 1 [X [col 1]] $slave_p down
+    fet $mid_p pmos 4 1 [X [col 1]] $slave_p down
     fet $pass_p pmos 4 1 [X [col 2]] $slave_p down
     fet $hold_p pmos 4 1 [X [col 3]] $slave_p down
-    bridge [X [right [col 2]]] [X [left [col 3]]] 14.3 14.7
-    bridge [X [right [col 2]]] [X [left [col 3]]] 20.5 21.0
-    foreach x [list [left [col 0]] [right [col 3]]] {
-        stripe [X $x] 13.17 13.7
-        stripe [X $x] 21.9 22.35
+    bridge [X [right [col 2]]] [X [left [col 3]]] 22.5 23.0
+    stripe [X [left [col 0]]] 13.17 13.7
+    foreach x [list [left [col 0]] [right [col 1]] [right [col 3]]] {
+        stripe [X $x] 23.9 24.35
     }
-    stripe [X [right [col 1]]] 13.17 14.7
-    stripe [X [right [col 1]]] 19.9 22.35
-    gate [X [col 0]] 15.69 17.87
-    gate [X [col 1]] 15.69 17.87
-    gate [X [col 3]] 15.69 17.87
-    gate [X [col 2]] 15.69 16.03
-    gate [X [col 2]] 17.53 17.87
+    stripe [X [right [col 1]]] 13.17 16.7
+    gate [X [col 0]] 17.69 19.87
+    gate [X [col 1]] 17.69 19.87
+    gate [X [col 2]] 17.69 18.48
+    gate [X [col 2]] 19.53 19.87
+    gate [X [col 3]] 18.18 19.87
+
+    # tail
+    via 1 [X [right [col 2]]] 16.55
 
     # m: write stack, nand and slave gate
     set node [X [gap 0]]
@@ -227,33 +227,34 @@ foreach side {1 -1} {
     via 1 [X [col 7]] $cross_master
     set slave_gate [X [gap 2]]
     via 2 $slave_gate $cross_master
-    riser $slave_gate 9.34 16.33
-    via 2 $slave_gate 16.33
-    track 16.33 $slave_gate [X [col 3]]
-    via 1 [X [col 3]] 16.33
+    riser $slave_gate 9.34 18.33
+    via 2 $slave_gate 18.33
+    track 18.33 [X [col 2]] [X [col 3]]
+    via 1 [X [col 2]] 18.33
+    via 1 [X [col 3]] 18.33
 
     # qb: slave output, keeper and buffer input, across to the other keeper
     set node [X [left [col 2]]]
     hop $node 8.31
     hop $node 11.72
     hop $node 14.2
-    hop $node 18.5
-    riser $node 8.31 18.5
+    hop $node 20.5
+    riser $node 8.31 20.5
     via 2 $node $cross_slave
     track $cross_slave $node [X [col 4]]
     via 1 [X [col 4]] $cross_slave
-    via 2 $node 16.78
-    track 16.78 $node [X [col 1]]
-    via 1 [X [col 1]] 16.78
+    via 2 $node 18.78
+    track 18.78 $node [X [col 1]]
+    via 1 [X [col 1]] 18.78
 
     # gp_mid
     set node [X [left [col 1]]]
-    hop $node 15.05
-    hop $node 19.1
-    riser $node 15.05 19.1
-    via 2 $node 17.23
-    track 17.23 $node [X [col 0]]
-    via 1 [X [col 0]] 17.23
+    hop $node 17.05
+    hop $node 21.1
+    riser $node 17.05 21.1
+    via 2 $node 19.23
+    track 19.23 $node [X [col 0]]
+    via 1 [X [col 0]] 19.23
 
     # setb or clrb, up from the bottom edge
     set node [X [col 1]]
@@ -287,19 +288,35 @@ hop $clkb_x 1.5
 hop $clkb_x 5.0
 hop $clk_s_x 2.0
 hop $clk_s_x 4.5
-riser $clkb_x 1.5 17.68
-riser $clk_s_x 2.0 15.88
+riser $clkb_x 1.5 19.68
+riser $clk_s_x 2.0 17.82
 via 2 $clkb_x 2.61
 track 2.61 [col 1] [col 6]
 foreach i {1 4 6} {
     via 1 [col $i] 2.61
 }
-foreach {y x_from} [list 8.89 $clk_s_x 11.14 $clkb_x 15.88 $clk_s_x 17.68 $clkb_x] {
+foreach {y x_from} [list 8.89 $clk_s_x 11.14 $clkb_x 19.68 $clkb_x] {
     via 2 $x_from $y
     track $y [col 2] [col 5]
     via 1 [col 2] $y
     via 1 [col 5] $y
 }
+
+# The slave's clock nmos is shared by both sides. Its two fingers lie about the
+# centre line with tail between them, so the tail track reaches both data nmos
+# alike.
+set centre [expr {$width / 2.0}]
+fet M22 nmos 2 2 $centre $slave_n up
+stripe [col 3] 13.17 15.7
+stripe [col 4] 13.17 15.7
+via 1 $centre 16.55
+track 16.55 [right [col 2]] [left [col 5]]
+
+# clk_s onto its gate bar
+rect m1 [expr {$centre - 0.385}] 17.69 [expr {$centre + 0.385}] 17.95
+via 1 $centre 17.82
+track 17.82 $centre $clk_s_x
+via 2 $clk_s_x 17.82
 
 # db, and d from the bottom edge
 set node [left [col 2]]
@@ -327,14 +344,14 @@ gate [col 7] 2.42 3.72
 set pullup_x 1.4
 set half_x 2.765
 set output_x 2.2
-set crossing_p 25.36
-set crossing_n 25.81
+set crossing_p 27.36
+set crossing_n 27.81
 foreach side {1 -1} {
     if {$side > 0} {
-        set names {M43 M45 M44}
+        set names {M42 M44 M43}
         set crossing $crossing_p
     } else {
-        set names {M46 M48 M47}
+        set names {M45 M47 M46}
         set crossing $crossing_n
     }
     set pullup [X $pullup_x]
@@ -347,40 +364,40 @@ foreach side {1 -1} {
     set inner [X 1.91]
     set drain_p [X 2.51]
 
-    fet [lindex $names 0] pmos 2 2 $pullup 25.07 up
-    fet [lindex $names 1] pmos 2 1 $half 25.07 up
-    fet [lindex $names 2] nmos 1 1 $pullup 27.39 down
-    stripe $pullup 22.69 23.19
+    fet [lindex $names 0] pmos 2 2 $pullup 27.07 up
+    fet [lindex $names 1] pmos 2 1 $half 27.07 up
+    fet [lindex $names 2] nmos 1 1 $pullup 29.39 down
+    stripe $pullup 24.69 25.19
 
     # gate bar of the two fingers, up to the pull-down nmos
-    rect m1 [expr {$pullup - 0.385}] 25.21 [expr {$pullup + 0.385}] 25.465
-    gate $pullup 25.21 27.25
-    gate $half 25.21 25.915
+    rect m1 [expr {$pullup - 0.385}] 27.21 [expr {$pullup + 0.385}] 27.465
+    gate $pullup 27.21 29.25
+    gate $half 27.21 27.915
 
     # drains to the output line
-    rect m1 [expr {min($inner, $drain_p) - 0.13}] 24.14 [expr {max($inner, $drain_p) + 0.13}] 24.44
-    via 1 $outer 23.6
-    via 1 $inner 23.6
-    track 23.6 $outer $output
-    via 2 $output 23.6
-    via 1 $drain_n 28.04
-    track 28.04 $drain_n $output
-    via 2 $output 28.04
-    rect m3 [expr {$output - 0.1}] 23.45 [expr {$output + 0.1}] $height
+    rect m1 [expr {min($inner, $drain_p) - 0.13}] 26.14 [expr {max($inner, $drain_p) + 0.13}] 26.44
+    via 1 $outer 25.6
+    via 1 $inner 25.6
+    track 25.6 $outer $output
+    via 2 $output 25.6
+    via 1 $drain_n 30.04
+    track 30.04 $drain_n $output
+    via 2 $output 30.04
+    rect m3 [expr {$output - 0.1}] 25.45 [expr {$output + 0.1}] $height
 
     # sources to vlow
-    hop $low_p 23.6
-    riser $low_p 23.6 26.57
-    via 2 $low_p 24.85
-    via 2 $low_p 26.57
-    via 1 $low_n 27.69
-    rect m2 [expr {$low_n - 0.1}] 26.9 [expr {$low_n + 0.1}] 27.84
+    hop $low_p 25.6
+    riser $low_p 25.6 28.57
+    via 2 $low_p 26.85
+    via 2 $low_p 28.57
+    via 1 $low_n 29.69
+    rect m2 [expr {$low_n - 0.1}] 28.9 [expr {$low_n + 0.1}] 29.84
 
     # gate drive from the buffer, to its own stage and across to the other
     # half's pmos pull-down
     set node [X [right [col 0]]]
     hop $node 14.2
-    hop $node 18.5
+    hop $node 20.5
     riser $node 14.2 $crossing_n
     via 2 $node $crossing
     track $crossing $node [X [expr {$::width - $half_x}]]
@@ -393,11 +410,11 @@ set side 1
 # height so that the two gate drive risers beside them see the same
 set vss_x 0.21
 set vddd_x 8.39
-foreach y {0.24 13.01 28.93} {
+foreach y {0.24 13.01 30.93} {
     strap_tap $vss_x $y
 }
 rect m3 [expr {$vss_x - 0.1}] 0.09 [expr {$vss_x + 0.1}] [expr {$height - 0.09}]
-foreach y {7.52 22.53} {
+foreach y {7.52 24.53} {
     strap_tap $vddd_x $y
 }
 rect m3 [expr {$vddd_x - 0.1}] 0.09 [expr {$vddd_x + 0.1}] [expr {$height - 0.09}]
@@ -405,7 +422,7 @@ rect m3 [expr {$vddd_x - 0.1}] 0.09 [expr {$vddd_x + 0.1}] [expr {$height - 0.09
 # ports, in the schematic's order
 label_port vddd m1 0 7.28 $width 7.76
 label_port vss m1 0 0 $width 0.48
-label_port vlow m2 0 26.22 $width 26.92
+label_port vlow m2 0 28.22 $width 28.92
 label_port clk_l m2 0 2.94 $width 3.24
 label_port d m3 [expr {$d_x - 0.1}] 0 [expr {$d_x + 0.1}] 0.3
 label_port setb m3 [expr {[col 1] - 0.1}] 0 [expr {[col 1] + 0.1}] 0.3
