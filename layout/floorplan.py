@@ -34,10 +34,10 @@ JUMPER_LAYER = "metal3"
 JUMPER_WIDTH = {"clk_l": 0.5, "vlow": 1.0}
 
 # Wiring of clk_l and vlow in one drawn driver, rail and branches with their
-# coupling, from its extraction (signoff extract on commit d7d1bd4). The rail
+# coupling, from its extraction (signoff extract on commit 41f0c7f). The rail
 # alone over the substrate would give under a fifth of it, so it stands in for
 # the row where the drivers are simulated as schematics.
-DRIVER_WIRING = {"clk_l": 4.63e-15, "vlow": 3.00e-15}
+DRIVER_WIRING = {"clk_l": 3.51e-15, "vlow": 5.31e-15}
 
 
 # outline layers: Activ, GatPoly, NWell, Metal1 to 5, MIM and TopMetal1; the

@@ -73,7 +73,7 @@ def test_jumpers_run_from_the_clock_buffer_to_the_row(leaves):
 
 def test_rails_stand_for_the_drawn_driver_wiring(leaves, tmp_path):
     text = floorplan.netlist(plan(leaves))
-    assert "crail_clk_l clk_l vss {rails * 87.970f}" in text
+    assert "crail_clk_l clk_l vss {rails * 66.690f}" in text
     assert text.splitlines()[3].startswith(".subckt wires vss clk_l vlow gp0 gn0 gp1 gn1")
     assert text.count("\ncgp") == text.count("\ncgn") == floorplan.CELLS
 
