@@ -731,10 +731,11 @@ Spread at ss_cold
 Redrawn driver
 --------------
 
-The 48-device driver is drawn in four bands on eight columns, each half
-the mirror image of the other. The checks below are signoff's drc and lvs
-and `signoff extract` on the commits named, and the kit's three decks by
-hand on three abutted copies.
+The driver is drawn in four bands on eight columns, each half the mirror
+image of the other, first for the 48-device schematic and then for the
+47-device one. The checks below are signoff's drc and lvs and `signoff
+extract` on the commits named, and the kit's three decks by hand on three
+abutted copies.
 
 Coordinates off Magic's grid
    The first drawing placed the eight columns on a 1.075 um pitch from
@@ -782,3 +783,22 @@ Metastable start in the settle bench
    deck now starts every master at code 0 with an initial condition, and
    signoff/driver.toml passed on commit e1b7dda with 0.92, 1.03 and
    0.68 ns at tt, ss_cold and ff_hot.
+
+Gate bar of the shared clock NMOS
+   The first drawing for the 47-device schematic joined the two fingers of
+   M22 with a Metal1 bar as tall as the gate stubs (0.34 um) and took clk_s
+   down onto it over one finger. DRC found the bar 0.15 um from the gate
+   stub of the M27 and M19 PMOS above it (M1.b), and the via 0.03 um from
+   the bar's end (V1.c1). The bar is now 0.26 um tall, as in the output
+   stages, with its via in the middle and a Metal2 jog to the clk_s riser.
+   DRC and LVS passed on commit 41f0c7f, and three abutted copies are
+   clean in the kit's three decks. signoff/driver.toml passed on that
+   commit with 0.91, 1.01 and 0.67 ns of settling at tt, ss_cold and
+   ff_hot.
+
+Floorplan test on the old driver wiring
+   tests/test_floorplan.py holds the clk_l rail of the row as a literal, 19
+   times the clk_l wiring of one driver. It failed once DRIVER_WIRING took
+   the extraction of commit 41f0c7f (3.51 fF for clk_l and 5.31 fF for vlow
+   instead of 4.63 fF and 3.00 fF, which dated from commit d7d1bd4), and now
+   reads 66.69 fF.

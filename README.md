@@ -144,7 +144,7 @@ with its wires estimated from the floorplan below.
 | Leaf | Size | Contents |
 |---|---|---|
 | core | 163.94 um x 97.84 um | 16 x 16 units in a ring of dummies, each unary cell spread four to a quadrant about the centre and the binary cells in the centre, switch pairs in a row along the bottom, outp and outn routed alike to the left edge |
-| driver | 8.6 um x 29.17 um | four bands between vss and vddd rails: the write stacks with the clock and data inverters between them, the master nands and the keepers, the slave's tri-state inverters with the gate line buffers, and the output stages; each half the mirror image of the other about the cell's centre line, wiring included, so that q and qb, gp_drive and gn_drive, and gp and gn carry the same wiring; gp and gn pins on the top edge, d, setb and clrb on the bottom edge |
+| driver | 8.6 um x 31.17 um | four bands between vss and vddd rails: the write stacks with the clock and data inverters between them, the master nands and the keepers, the slave's tri-state inverters with the gate line buffers, and the output stages; each half the mirror image of the other about the cell's centre line, wiring included, so that q and qb, gp_mid and gn_mid, gp_drive and gn_drive, and gp and gn carry the same wiring; the slave's shared clock NMOS M22 as two fingers about the centre line, with tail between them; gp and gn pins on the top edge, d, setb and clrb on the bottom edge |
 | clkbuf | 63.2 um x 59.6 um | the 58 um x 58 um cap_cmim on vlow over the clock gate, clock driver, ivlow mirror and vlow clamp, the clamp in an NWell of its own on vlow, clk_l and vlow pins on the left edge |
 | bias | 163.88 um x 74.2 um | the vcn and vbn cap_cmim side by side along the bottom edge, their top plates dropped to the vcn and vbn pins between them, R1 and R4 in that gap and R3 as four 30 um bars beside the vcn capacitor; the drive branch M13 and M14 and the vcn replica M15 under the vbn capacitor; the PMOS mirror M10 to M12 in one row, and above it the reference row with M7, M8 and M9 interdigitated about M7's centre finger, dummies at the row ends and the cascodes beside them; the enable and bypass logic and the vbn switches right of the vbn capacitor; vbn, vcn and vss on metal4 at the bottom edge over the core's pins, iref on the top edge, en, fast, ivlow and vddd on the right edge, vdda on the left |
 
@@ -153,13 +153,15 @@ with its wires estimated from the floorplan below.
 | core: outp, outn | 122.4 fF, 121.6 fF |
 | core: vbn and vcn to outp and outn, to the cells' common nodes | 0 fF, 30 fF and 64 fF in all |
 | driver: gp, gn | 2.35 fF, 2.35 fF |
-| driver: gp_drive, gn_drive | 6.26 fF, 6.26 fF |
-| driver: q, qb | 5.87 fF, 5.88 fF |
+| driver: gp_drive, gn_drive | 7.08 fF, 7.08 fF |
+| driver: gp_mid, gn_mid | 3.31 fF, 3.31 fF |
+| driver: q, qb | 6.78 fF, 6.79 fF |
+| driver: tail | 2.89 fF |
 | driver: clk_l, vlow | 3.51 fF, 5.31 fF |
 | clkbuf: clk_l, vlow (less the cap_cmim) | 4.34 fF, 47.1 fF, most of it the clamp's NWell |
 
 The driver figures are sums over the capacitors of `signoff extract` on
-commit d279db4, the clock buffer's on commit 1ba585d, the core's on commit f9c1145, where
+commit 41f0c7f, the clock buffer's on commit 1ba585d, the core's on commit f9c1145, where
 the drawn core last changed (a later commit only derives the switch row's
 offsets from the switch width, with the same shapes on every layer by
 KLayout XOR).
