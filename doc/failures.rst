@@ -663,6 +663,18 @@ vss only through the substrate
    only through the substrate. A metal3 line between the capacitors now
    runs from the row's vss strap down to the bottom rail beside the vss pin.
 
+Planted bias fault against the drawn bias
+   The planted bias fault shortened R1 in the schematic alone. With the
+   bias drawn, the macro simulates its extraction, whose R1 stays 25 um
+   (signoff's LVS does not compare resistor bodies), so the slip would have
+   moved no figure. The fault now draws R1 2.5 um long from the same end,
+   with a Metal3 line from its other head to where the 25 um resistor
+   ended, and the macro's configuration builds the bias's GDS and wires for
+   it. LVS matches with R1 extracted at 2.5 um, and a hand run of the
+   ripple bench with it read 32.98 to 35.18 dB at full scale at tt and
+   ss_cold (signoff sim on commit 914cd2f with the patch), under the 40 dB
+   row.
+
 Ripple bench without its blocks
    The first run of signoff/bias.toml stopped at "unknown subckt" for the
    clock buffer, because the ripple deck takes its blocks from the
