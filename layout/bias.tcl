@@ -30,12 +30,6 @@ set vcnr_y 72.3
 set top_tie 72.9
 set top_edge 73.8
 
-set plain {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
-
-proc pitch {l} {
-    expr {$l + 0.38}
-}
-
 proc stripe {first l k} {
     expr {$first + $k * [pitch $l]}
 }
@@ -44,22 +38,10 @@ proc gate_x {first l k} {
     expr {[stripe $first $l $k] + [pitch $l] / 2.0}
 }
 
-# a transistor by its first stripe and the diffusion edge on its gate contact side, the top
-# edge as drawn or the bottom one when flipped
-proc transistor {type name first edge flip w l nf args} {
-    set x [expr {$first + $nf * [pitch $l] / 2.0}]
-    if {$flip} {
-        set y [expr {$edge + $w / 2.0 - 0.095}]
-        set orient v
-    } else {
-        set y [expr {$edge - $w / 2.0 + 0.095}]
-        set orient 0
-    }
-    set extra {}
-    if {$nf > 1} {
-        set extra {conn_gates 1}
-    }
-    device $type $name $x $y $orient w $w l $l nf $nf {*}$::plain {*}$extra {*}$args
+# every multi-finger device here has its gates joined
+proc ganged {type name first edge flip w l nf args} {
+    set joined [expr {$nf > 1 ? {conn_gates 1} : {}}]
+    transistor $type $name $first $edge $flip $w $l $nf {*}$joined {*}$args
 }
 
 proc hline {layer x1 x2 y {half 0.15}} {
@@ -170,7 +152,7 @@ set vcnr_x 83.2
 set vcnb_x 84.0
 
 proc under_row {type name top l nf source drain gate} {
-    transistor $type $name $::under_first $top 0 3 $l $nf
+    ganged $type $name $::under_first $top 0 3 $l $nf
     set first $::under_first
     set reach(vss) ""
     set reach(ndrive) $::ndrive_x
@@ -246,10 +228,10 @@ hline m2 129.7 150.2 24.9
 # ---------------------------------------------------------------------------
 # pmos mirror row on vdda, M10 between its two copies, every device the same way up
 set pmos_w 4
-transistor sg13_lv_pmos M23 0.0 $pmos_top 0 2 0.13 10
-transistor sg13_lv_pmos M12 7.0 $pmos_top 0 $pmos_w 1 32
-transistor sg13_lv_pmos M10 53.5 $pmos_top 0 $pmos_w 1 8
-transistor sg13_lv_pmos M11 67.0 $pmos_top 0 $pmos_w 1 64
+ganged sg13_lv_pmos M23 0.0 $pmos_top 0 2 0.13 10
+ganged sg13_lv_pmos M12 7.0 $pmos_top 0 $pmos_w 1 32
+ganged sg13_lv_pmos M10 53.5 $pmos_top 0 $pmos_w 1 8
+ganged sg13_lv_pmos M11 67.0 $pmos_top 0 $pmos_w 1 64
 rect nwell -1.0 59.0 156.5 66.2
 
 # drains on the lower strap, sources on the upper one
@@ -322,9 +304,9 @@ set half_left 35.5
 set centre_first 71.99
 set half_right 75.72
 set ref_l 2.35
-transistor sg13_lv_nmos M7M8M9_left $half_left $ref_top 0 3 $ref_l 13 conn_gates 0
-transistor sg13_lv_nmos M7_centre $centre_first $ref_top 0 3 $ref_l 1
-transistor sg13_lv_nmos M7M8M9_right $half_right $ref_top 0 3 $ref_l 13 conn_gates 0
+ganged sg13_lv_nmos M7M8M9_left $half_left $ref_top 0 3 $ref_l 13 conn_gates 0
+ganged sg13_lv_nmos M7_centre $centre_first $ref_top 0 3 $ref_l 1
+ganged sg13_lv_nmos M7M8M9_right $half_right $ref_top 0 3 $ref_l 13 conn_gates 0
 set strap_y(7) $nref_strap
 set strap_y(8) $n8_strap
 set strap_y(9) $n9_strap
@@ -360,9 +342,9 @@ foreach x [list $half_left $centre_first $ref_right] {
 vline m3 $centre_first 0.6 $vss_strap
 
 # cascodes: M6 on nref left of the row, M24 on n8 and M25 on n9 right of it
-transistor sg13_lv_nmos M6 21.5 $ref_top 0 3 0.5 13
-transistor sg13_lv_nmos M24 113.0 $ref_top 0 3 0.5 8
-transistor sg13_lv_nmos M25 122.0 $ref_top 0 3 0.5 4
+ganged sg13_lv_nmos M6 21.5 $ref_top 0 3 0.5 13
+ganged sg13_lv_nmos M24 113.0 $ref_top 0 3 0.5 8
+ganged sg13_lv_nmos M25 122.0 $ref_top 0 3 0.5 4
 strap 21.5 0.5 13 0 $nref_strap $ref_right
 strap 21.5 0.5 13 1 $n9_strap
 strap 113.0 0.5 8 0 $n8_strap $half_left
@@ -382,7 +364,7 @@ vline m3 $pgate_drop $pgate_y $vss_strap
 stack $pgate_drop $pgate_y 2 3
 
 # input switch nmos half: vcnr on the lower strap, iref on the upper one, en on the gate
-transistor sg13_lv_nmos M5 0.0 $ref_top 0 2 0.13 10
+ganged sg13_lv_nmos M5 0.0 $ref_top 0 2 0.13 10
 strap 0.0 0.13 10 0 [expr {$ref_top - 1.5}]
 strap 0.0 0.13 10 1 $nref_strap
 gate_tap 0.0 $ref_top 1 $vbnr_y
@@ -403,7 +385,7 @@ vline m3 17.19 69.3 $vbnr_y
 stack 17.19 $vbnr_y 2 3
 
 # vbnr pull-down, flipped so its gate faces down to the enb line
-transistor sg13_lv_nmos M20 19.0 69.8 1 1 0.13 1
+ganged sg13_lv_nmos M20 19.0 69.8 1 1 0.13 1
 extend 19.0 70.7 72.9
 stack 19.51 70.3 1 3
 vline m3 19.51 70.3 $vbnr_y
@@ -475,9 +457,9 @@ vline m4 20.0 44.5 $r3_top
 hline m4 20.0 30.5 $r3_top
 
 # vcn bypass and pull-down, vcnd on the upper strap and vcn on the lower one
-transistor sg13_lv_pmos M26 4.0 48.0 0 4 0.13 4
-transistor sg13_lv_nmos M31 12.0 48.0 0 4 0.13 2
-transistor sg13_lv_nmos M21 16.0 48.0 0 0.5 1 1
+ganged sg13_lv_pmos M26 4.0 48.0 0 4 0.13 4
+ganged sg13_lv_nmos M31 12.0 48.0 0 4 0.13 2
+ganged sg13_lv_nmos M21 16.0 48.0 0 0.5 1 1
 rect nwell 2.8 43.2 7.3 50.3
 tie_strip nsd nsc 3.3 49.2 6.8 49.8
 strap 4.0 0.13 4 0 47.5 26.0
@@ -516,10 +498,10 @@ set vbnd_right 150.2
 set bypass_n_y 40.9
 set enb_y 41.6
 set bypass_p_y 42.9
-transistor sg13_lv_nmos M16 137.0 40.0 0 4 0.13 9
-transistor sg13_lv_nmos M18 143.5 40.0 0 0.5 1 1
-transistor sg13_lv_nmos M19 146.5 40.0 0 2 0.13 1
-transistor sg13_lv_pmos M17 137.0 44.0 1 4 0.13 10
+ganged sg13_lv_nmos M16 137.0 40.0 0 4 0.13 9
+ganged sg13_lv_nmos M18 143.5 40.0 0 0.5 1 1
+ganged sg13_lv_nmos M19 146.5 40.0 0 2 0.13 1
+ganged sg13_lv_pmos M17 137.0 44.0 1 4 0.13 10
 rect nwell 136.0 42.8 143.6 50.4
 tie_strip nsd nsc 136.6 48.9 142.9 49.5
 
@@ -567,10 +549,10 @@ set output_y 10.6
 set input_y 11.4
 proc logic_pair {pmos nmos first w_p w_n} {
     if {$pmos ne ""} {
-        transistor sg13_lv_pmos $pmos $first $::logic_p 1 $w_p 0.13 1
+        ganged sg13_lv_pmos $pmos $first $::logic_p 1 $w_p 0.13 1
     }
     if {$nmos ne ""} {
-        transistor sg13_lv_nmos $nmos $first $::logic_n 0 $w_n 0.13 1
+        ganged sg13_lv_nmos $nmos $first $::logic_n 0 $w_n 0.13 1
     }
 }
 
@@ -592,8 +574,8 @@ proc inverter {first} {
 logic_pair M1 M2 137.5 1 0.5
 logic_pair M27 M28 139.5 1 0.5
 logic_pair M22 "" 141.5 2 0
-transistor sg13_lv_pmos M32 146.0 $logic_p 1 0.5 0.5 1
-transistor sg13_lv_nmos M33 146.0 $logic_n 0 1 0.13 1
+ganged sg13_lv_pmos M32 146.0 $logic_p 1 0.5 0.5 1
+ganged sg13_lv_nmos M33 146.0 $logic_n 0 1 0.13 1
 logic_pair M3 M4 148.5 1 0.5
 logic_pair M35 M36 152.5 1 0.5
 logic_pair M37 M38 154.5 1 0.5

@@ -34,8 +34,6 @@ set switch_x 14.6
 set mirror_x 16.8
 set clamp_x 2.8
 
-set plain {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
-
 # via arrays from metal 'from' up to metal 'to' over a box, with metal around each
 proc stack_box {x1 y1 x2 y2 from to} {
     for {set level $from} {$level <= $to} {incr level} {
@@ -46,27 +44,10 @@ proc stack_box {x1 y1 x2 y2 from to} {
     }
 }
 
-proc pitch {l} {
-    expr {$l + 0.38}
-}
-
 proc stripe {first l k} {
     expr {$first + $k * [pitch $l]}
 }
 
-# a transistor by its first stripe and the diffusion edge on its gate contact side, the top
-# edge as drawn or the bottom one when flipped
-proc transistor {type name first edge flip w l nf args} {
-    set x [expr {$first + $nf * [pitch $l] / 2.0}]
-    if {$flip} {
-        set y [expr {$edge + $w / 2.0 - 0.095}]
-        set orient v
-    } else {
-        set y [expr {$edge - $w / 2.0 + 0.095}]
-        set orient 0
-    }
-    device $type $name $x $y $orient w $w l $l nf $nf {*}$::plain {*}$args
-}
 
 # metal1 stripe lengthened from its diffusion end to y
 proc extend {x from to} {

@@ -56,3 +56,24 @@ proc write_layout {folder name} {
     writeall force
     gds write [file join .. $name.gds]
 }
+
+# the kit's transistor without guard ring, with contacts on its top only
+set plain {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+
+proc pitch {l} {
+    expr {$l + 0.38}
+}
+
+# a transistor by its first stripe and the diffusion edge on its gate contact side, the top
+# edge as drawn or the bottom one when flipped
+proc transistor {type name first edge flip w l nf args} {
+    set x [expr {$first + $nf * [pitch $l] / 2.0}]
+    if {$flip} {
+        set y [expr {$edge + $w / 2.0 - 0.095}]
+        set orient v
+    } else {
+        set y [expr {$edge - $w / 2.0 + 0.095}]
+        set orient 0
+    }
+    device $type $name $x $y $orient w $w l $l nf $nf {*}$::plain {*}$args
+}
