@@ -15,32 +15,35 @@ xloadn vdda outn load
 xdac code7 code6 code5 code4 code3 code2 code1 code0 clk en iref outp outn ready vdda vddd 0 iritxdac
 
 * the settled reference: the same blocks held at code 128 by the latches'
-* set and clear, with en high and fast low from the start
+* set and clear, with en high and fast low from the start; the drivers take
+* clk_l from their own stopped clock buffer, which holds it high as the
+* macro's does while en is low, because set and clear reach the slave only
+* through a master that is not being written
 xsref vdda siref refsource
 xsloadp vdda soutp load
 xsloadn vdda soutn load
 xsbias vdda vddd 0 siref vddd 0 svbn svcn sivlow bias
 xsclkbuf vddd 0 0 vddd sivlow sclk_l svlow clkbuf
 xscore soutp soutn svbn svcn 0 sgp0 sgn0 sgp1 sgn1 sgp2 sgn2 sgp3 sgn3 sgp4 sgn4 sgp5 sgn5 sgp6 sgn6 sgp7 sgn7 sgp8 sgn8 sgp9 sgn9 sgp10 sgn10 sgp11 sgn11 sgp12 sgn12 sgp13 sgn13 sgp14 sgn14 sgp15 sgn15 sgp16 sgn16 sgp17 sgn17 sgp18 sgn18 core
-xsdrv0 vddd 0 svlow 0 0 0 vddd sgp0 sgn0 driver
-xsdrv1 vddd 0 svlow 0 0 0 vddd sgp1 sgn1 driver
-xsdrv2 vddd 0 svlow 0 0 0 vddd sgp2 sgn2 driver
-xsdrv3 vddd 0 svlow 0 0 0 vddd sgp3 sgn3 driver
-xsdrv4 vddd 0 svlow 0 0 0 vddd sgp4 sgn4 driver
-xsdrv5 vddd 0 svlow 0 0 0 vddd sgp5 sgn5 driver
-xsdrv6 vddd 0 svlow 0 0 0 vddd sgp6 sgn6 driver
-xsdrv7 vddd 0 svlow 0 0 0 vddd sgp7 sgn7 driver
-xsdrv8 vddd 0 svlow 0 0 vddd 0 sgp8 sgn8 driver
-xsdrv9 vddd 0 svlow 0 0 vddd 0 sgp9 sgn9 driver
-xsdrv10 vddd 0 svlow 0 0 vddd 0 sgp10 sgn10 driver
-xsdrv11 vddd 0 svlow 0 0 vddd 0 sgp11 sgn11 driver
-xsdrv12 vddd 0 svlow 0 0 vddd 0 sgp12 sgn12 driver
-xsdrv13 vddd 0 svlow 0 0 vddd 0 sgp13 sgn13 driver
-xsdrv14 vddd 0 svlow 0 0 vddd 0 sgp14 sgn14 driver
-xsdrv15 vddd 0 svlow 0 0 vddd 0 sgp15 sgn15 driver
-xsdrv16 vddd 0 svlow 0 0 vddd 0 sgp16 sgn16 driver
-xsdrv17 vddd 0 svlow 0 0 vddd 0 sgp17 sgn17 driver
-xsdrv18 vddd 0 svlow 0 0 vddd 0 sgp18 sgn18 driver
+xsdrv0 vddd 0 svlow sclk_l 0 0 vddd sgp0 sgn0 driver
+xsdrv1 vddd 0 svlow sclk_l 0 0 vddd sgp1 sgn1 driver
+xsdrv2 vddd 0 svlow sclk_l 0 0 vddd sgp2 sgn2 driver
+xsdrv3 vddd 0 svlow sclk_l 0 0 vddd sgp3 sgn3 driver
+xsdrv4 vddd 0 svlow sclk_l 0 0 vddd sgp4 sgn4 driver
+xsdrv5 vddd 0 svlow sclk_l 0 0 vddd sgp5 sgn5 driver
+xsdrv6 vddd 0 svlow sclk_l 0 0 vddd sgp6 sgn6 driver
+xsdrv7 vddd 0 svlow sclk_l 0 0 vddd sgp7 sgn7 driver
+xsdrv8 vddd 0 svlow sclk_l 0 vddd 0 sgp8 sgn8 driver
+xsdrv9 vddd 0 svlow sclk_l 0 vddd 0 sgp9 sgn9 driver
+xsdrv10 vddd 0 svlow sclk_l 0 vddd 0 sgp10 sgn10 driver
+xsdrv11 vddd 0 svlow sclk_l 0 vddd 0 sgp11 sgn11 driver
+xsdrv12 vddd 0 svlow sclk_l 0 vddd 0 sgp12 sgn12 driver
+xsdrv13 vddd 0 svlow sclk_l 0 vddd 0 sgp13 sgn13 driver
+xsdrv14 vddd 0 svlow sclk_l 0 vddd 0 sgp14 sgn14 driver
+xsdrv15 vddd 0 svlow sclk_l 0 vddd 0 sgp15 sgn15 driver
+xsdrv16 vddd 0 svlow sclk_l 0 vddd 0 sgp16 sgn16 driver
+xsdrv17 vddd 0 svlow sclk_l 0 vddd 0 sgp17 sgn17 driver
+xsdrv18 vddd 0 svlow sclk_l 0 vddd 0 sgp18 sgn18 driver
 xsbias_wires 0 svbn svcn sivlow vddd 0 bias_wires
 xswires 0 sclk_l svlow sgp0 sgn0 sgp1 sgn1 sgp2 sgn2 sgp3 sgn3 sgp4 sgn4 sgp5 sgn5 sgp6 sgn6 sgp7 sgn7 sgp8 sgn8 sgp9 sgn9 sgp10 sgn10 sgp11 sgn11 sgp12 sgn12 sgp13 sgn13 sgp14 sgn14 sgp15 sgn15 sgp16 sgn16 sgp17 sgn17 sgp18 sgn18 wires rails={driver_rails}
 

@@ -262,7 +262,10 @@ vlow bump over budget
    commit 0b6a53f read 57.7, 34.3 and 98.8 mV, recovered in 3.16, 3.91 and
    2.49 ns, with settling at 1.18, 1.22 and 0.84 ns. The drawing added
    2 mV at tt, so the bump comes from the switch gates' charge rather than
-   from the drawn wiring.
+   from the drawn wiring. With the symmetric driver and every analog block
+   extracted, the CI run on commit cd7faec read 65.2, 40.4 and 104.4 mV,
+   recovered in 2.87, 3.33 and 2.38 ns, with settling at 0.96, 1.03 and
+   0.74 ns.
 
 Unequal drive lines in the drawn driver
    In the first drawing of the driver, gn_drive carried 0.7 fF more
