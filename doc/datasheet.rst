@@ -125,7 +125,7 @@ Timing
      - Value
    * - latency, code to output
      - one rising edge into ctrl, then the falling edge that follows, plus
-       0.4 to 0.9 ns to the middle of the output step (the model bench's step
+       0.4 to 0.8 ns to the middle of the output step (the model bench's step
        deck, ff_hot to ss_cold, in the run named under Figures)
    * - ready after en
      - the 33rd rising edge of clk after en (two to synchronise en, 30
@@ -140,40 +140,41 @@ Figures
 
 .. include:: figures.rst
 
-All four configurations ended SIGNOFF PASS in that run, which took 49.8
-minutes on 8 cores and 272.1 CPU minutes in its benches. The clean-clone
-CI run on commit dadbebf wrote the same table and took 39.9 minutes and
-210.3 CPU minutes (Measured CI time): each ngspice bench's CPU time fell
-by 17 to 30 % with the same circuits and the same GDS files (KLayout XOR),
-so the difference is the machine's, not the design's.
+All five configurations ended SIGNOFF PASS in that run, which took
+70.1 minutes on 8 cores and 369.0 CPU minutes in its benches (Measured
+CI time).
 
-The macro's transistor rows simulate the extracted core, drivers and clock
-buffer (capacitance only) with the bias as a schematic, ctrl through
-d_cosim (as standard-cell transistors in the power row), and the top-level
-wires estimated from the floorplan. The last three rows of the table are
-each drawn block's own settling row, from its own configuration, with that
-block extracted and the other blocks as schematics. The dnl row sets the
-switch gates at the drivers' DC levels instead of simulating the drivers,
-which stays listed in signoff/pending. The model rows run the real-number
-model with parameters from block simulations of the same circuit at the
-same corner and mismatch sample.
+The macro's transistor rows simulate the extracted bias, core, drivers and
+clock buffer (capacitance only), ctrl through d_cosim (as standard-cell
+transistors in the power row), and the top-level wires estimated from the
+floorplan. The last rows of the table are each drawn block's own rows,
+from its own configuration, with that block extracted and the other blocks
+as schematics; the bias's locked row draws its four mismatch samples at tt,
+and a row of the project's own draws them at every corner. The dnl row
+sets the switch gates at the drivers' DC levels instead of simulating the
+drivers, which stays listed in signoff/pending. The model rows run the
+real-number model with parameters from block simulations of the same
+circuit at the same corner and mismatch sample. The kit draws mismatch per
+instance in netlist order, so each change of a block's netlist, the
+extracted bias among them, makes every sample a new draw.
 
 The whole-circuit tone (function_typical) is 128 samples long, because a
 transistor-level record of 4096 samples is too long for CI. At that length
 the plus and minus 5 bins that the measurement counts as signal take 11 of
 the 64 bins. measure/spectrum.py reads 51.35 dB on the ideal quantiser's
 128 codes, where an unwindowed coherent reading of the same codes gives
-49.71 dB (both in tests/test_spectrum.py), and it read 51.30 dB on the
-circuit's samples at tt in the run above. The short-record figure is to be
-compared with those 51.35 dB, not with a 4096-sample record's. The model's
-4096-sample tone carries the SNDR row: it read 48.99 to 49.88 dB over the
-mismatch samples of the three corners in the run above, where an ideal
-8-bit quantiser reads 49.92 dB on the same 199 cycles.
+49.71 dB (both in tests/test_spectrum.py). The short-record figure is to
+be compared with those 51.35 dB, not with a 4096-sample record's. The
+model's 4096-sample tone carries the SNDR row: it read 49.37 to 49.97 dB
+over the mismatch samples of the three corners in the run above, where an
+ideal 8-bit quantiser reads 49.92 dB on the same 199 cycles.
 
 The model's output noise is an estimate: ngspice has no periodic noise
 analysis and its devices are silent in a transient, so the model adds white
 noise at the level that .noise gives at mid-scale, integrated to 100 MHz
-(155 nA rms at tt, against 2.26 uA of quantisation noise).
+(155.0 nA rms at tt, against 2.26 uA of quantisation noise), and the bias's
+noise, which scales every unit alike, from what .noise adds at full scale
+(477.2 nA rms at tt).
 
 The model's static agreement reads 0.0001 LSB because the array adds its
 element currents almost exactly. The model takes its 19 element currents
@@ -184,15 +185,63 @@ codes 0 and 255, so the other 236 codes are predictions.
 Driver
 ------
 
-Each cell's driver pulls the switch gate that turns on up to vddd in
-about 0.1 ns and lets the other fall slowly to vlow, so the two gates cross
-high and the cell's pair is never off together. The crossing point is the
-gate voltage at which gp and gn of cell 0 meet, as a fraction of the swing
-from vlow to vddd, on the step from code 0 to 255 (gp rises) and back (gn
-rises). Cell 0 sits at the row's far end from the clock buffer. The edges
-run from 10 % to 90 % of the same swing. The falling gate follows vlow,
-which the step itself bumps, so its edge is long at ss_cold while the
-switch it drives has turned off well before, at the crossing.
+Each cell's driver is a master-slave latch that captures on the falling
+edge of clk, followed by two alike paths to the cell's switch gates. The
+master is two cross-coupled NAND gates written while clk_l is low. The
+slave is two tri-state inverters that drive q and qb from the master on
+the capture edge, over one clock device shared by both, with clocked
+keepers that hold them while clk_l is low. en low sets or clears the
+master to the code-128 pattern, and since the clock buffer holds clk_l
+high while en is low, the slave passes that state on at once. qb drives gp
+and q drives gn, each through two inverters and an output stage that pulls
+its line up to vddd in about 0.1 ns and lets it fall slowly to vlow, so the
+two lines cross high and the pair is never off together.
+
+An element's turn-off is the mirror image of its turn-on: in each
+direction the line that rises follows the slave's falling output and the
+line that falls follows its rising one, through devices of the same size
+and wiring of the same length (the drawn driver's two halves are mirror
+images). An element therefore turns off after the same delay as it turns
+on, which matters because a difference between the two is code-dependent
+timing, that is distortion. The model bench's step deck turns each element
+on and off in steps of the same elements and reads, for each, when its
+gate lines cross after the capture edge in each direction. The devices of
+the rising line's path are wide, because their threshold mismatch sets
+most of what is left.
+
+The difference in the run named under Figures, from the model bench's
+step deck with the four analog blocks extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst unary cell, samples 1 to 4
+     - Unit-weighted mean, samples 1 to 4
+     - Without mismatch, worst unary cell and mean
+   * - tt
+     - -4.02 ps (u2, sample 3)
+     - -0.30 to 0.40 ps
+     - 0.39 ps, 0.13 ps
+   * - ss_cold
+     - -5.48 ps (u9, sample 4)
+     - -0.47 to 0.54 ps
+     - 0.56 ps, 0.20 ps
+   * - ff_hot
+     - -4.23 ps (u2, sample 3)
+     - -0.24 to 0.30 ps
+     - 0.30 ps, 0.13 ps
+
+The architecture's budget is 9 ps at every corner and sample. What is left
+comes from mismatch between the two halves.
+
+The crossing point is the gate voltage at which gp and gn of cell 0 meet,
+as a fraction of the swing from vlow to vddd, on the settle bench's step
+from code 0 to 255 (gp rises) and back (gn rises). Cell 0 sits at the
+row's far end from the clock buffer. The edges run from 10 % to 90 % of the
+same swing. The falling gate follows vlow, which the step itself bumps, so
+its edge is long at ss_cold while the switch it drives has turned off well
+before, at the crossing.
 
 .. list-table::
    :header-rows: 1
@@ -203,80 +252,183 @@ switch it drives has turned off well before, at the crossing.
      - Rising gate edge (schematic, extracted)
      - Falling gate edge (schematic, extracted)
    * - tt
-     - 0.84, 0.82
-     - 0.83, 0.82
-     - 81 ps, 88 ps
-     - 0.82 ns, 0.86 ns
+     - 0.76, 0.76
+     - 0.74, 0.73
+     - 58 ps, 64 ps
+     - 0.68 ns, 0.69 ns
    * - ss_cold
-     - 0.85, 0.83
-     - 0.84, 0.83
-     - 102 ps, 109 ps
-     - 2.16 ns, 2.26 ns
+     - 0.77, 0.76
+     - 0.74, 0.74
+     - 76 ps, 83 ps
+     - 1.22 ns, 1.26 ns
    * - ff_hot
-     - 0.80, 0.78
-     - 0.80, 0.78
-     - 67 ps, 73 ps
-     - 0.38 ns, 0.41 ns
+     - 0.76, 0.76
+     - 0.73, 0.72
+     - 45 ps, 49 ps
+     - 0.39 ns, 0.39 ns
 
 The schematic figures are from signoff/core.toml's settle bench (extracted
-core, drivers and clock buffer as schematics), the extracted ones from
-signoff/iritxdac.toml's (core, drivers and clock buffer extracted), both in
-the CI run named under Figures. The edges are those of the step up.
+core, other blocks as schematics), the extracted ones from
+signoff/iritxdac.toml's (every analog block extracted), both in the run
+named under Figures. The edges are those of the step up. At ss_cold the
+lines cross at 0.95 V (vlow at 0.59 V plus 0.74 of the 0.49 V swing),
+0.53 V above the 0.42 V that the architecture budgets for a cell's common
+node. In the settle bench's full-scale step at tt the differential output
+first moves the wrong way, by about 75 mV in either direction, as the gate
+edges couple through the switches' overlap capacitance (about 50 mV up and
+60 mV down with the old driver, in the curve of the CI run on commit
+0b6a53f), and it settles within 0.96 ns (Curves).
 
-Drawing the driver and the clock buffer moved the macro's figures at tt as
-below. Before is commit f77a86d, the last with both leaves simulated as
-schematics, run with ``signoff sim signoff/iritxdac.toml BENCH --corner tt``
-(the model without mismatch). After is the CI run named under Figures, at
-tt without mismatch. The glitch is the charge of the differential output
-current beyond its fitted delay and single-pole step, from the model
-bench's step deck, on the step from code 31 to 255 (unary cells 1 to 14
-on) and from 255 to 0.
+The symmetric driver moved the macro's figures as below. Before is the
+driver of commit db8ef43, whose circuits are those of the CI run on commit
+0b6a53f: settling, crossing, vlow and active power are from that CI run;
+the model's SNDR and SNR from a hand run of that commit's model bench at
+every corner and sample (``signoff sim signoff/iritxdac.toml model``),
+which reads the same 48.99 dB at ss_cold sample 4 as its CI run; the delay
+difference and glitch from hand runs of this commit's step deck around that
+commit's extracted cells. After is the run named under Figures. The
+driver power is the drivers' own vddd current, on a supply of their own, in
+a hand deck of the clock buffer, bias, core and 19 drivers with a
+full-scale 10 MHz tone at 200 MS/s on the drivers' inputs, averaged over
+200 ns at tt, around the extracted cells of each commit. The model's
+SNR after also carries the bias's noise at large codes, which the model
+before left out.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity at tt
-     - Before drawing
-     - After drawing
-   * - full-scale settling, settle bench
-     - 1.158 ns
-     - 1.179 ns
-   * - glitch, code 31 to 255 and 255 to 0
-     - -24.9 fC, 39.8 fC
-     - -14.6 fC, 31.6 fC
-   * - vlow bump in a full-scale step
-     - 55.7 mV
-     - 57.7 mV
+   * - Quantity
+     - Before
+     - After
+   * - turn-off minus turn-on, worst unary cell over samples 1 to 4, at
+       tt, ss_cold, ff_hot
+     - 51.9, 94.3, 32.6 ps
+     - -4.02, -5.48, -4.23 ps
+   * - the same, unit-weighted mean
+     - 37.0 to 38.6, 59.2 to 63.5, 23.5 to 24.5 ps
+     - -0.30 to 0.40, -0.47 to 0.54, -0.24 to 0.30 ps
+   * - crossing point up, down, extracted, tt
+     - 0.83, 0.82
+     - 0.74, 0.73
+   * - full-scale settling, worst corner (ss_cold)
+     - 1.224 ns
+     - 1.027 ns
+   * - glitch at tt, u1 to u14 turning on and off
+     - -14.6 fC, 26.4 fC
+     - -15.9 fC, 14.4 fC
+   * - vlow bump, tt, ss_cold, ff_hot
+     - 57.7, 34.3, 98.8 mV
+     - 65.2, 40.4, 104.4 mV
    * - vlow back within 10 % of the bump
-     - 3.11 ns
-     - 3.16 ns
-   * - active power, power bench
-     - 4.189 mW
+     - 3.16, 3.91, 2.49 ns
+     - 2.87, 3.33, 2.38 ns
+   * - driver power, 19 drivers, tt
+     - 0.121 mW
+     - 0.436 mW
+   * - active power, power bench, tt
      - 4.231 mW
+     - 4.531 mW
+   * - model SNDR, SNR, worst sample at tt
+     - 49.40, 50.02 dB (sample 4)
+     - 49.55, 49.87 dB (sample 4)
+   * - the same at ss_cold
+     - 48.99, 49.97 dB (sample 4)
+     - 49.37, 49.78 dB (sample 4)
+   * - the same at ff_hot
+     - 49.56, 50.04 dB (sample 4)
+     - 49.69, 49.94 dB (sample 4)
+
+The new driver clocks both latches and two local clock inverters every
+cycle, so it draws 3.6 times the old driver's power, within the
+architecture's 0.8 mW for the drivers. Its crossing lies lower in the
+swing, with the PMOS half of each pull-down twice as wide as before, where
+both lines still move quickly, so the halves' mismatch costs little time.
 
 The vlow bump stays over the architecture's 30 mV budget, and its recovery
 over 2 ns, at every corner (signoff/pending, vlow_bump). Settling meets
 its row at every corner with a margin of more than 1.2 ns.
+
+Bias
+----
+
+The bias is drawn in 163.88 um x 74.2 um above the core (layout/bias.tcl).
+Its vbn and vcn hold capacitors sit side by side along the bottom edge,
+and its vbn, vcn and vss pins lie on Metal4 at that edge, over the core's
+top-edge pins, so the macro joins them with straight vertical wires. The
+reference mirror M7, M8 and M9 is interdigitated in one row about M7's
+centre finger, so the three centroids coincide, with dummy fingers at the
+row's ends; the PMOS mirror M10 to M12 shares one row, every device the
+same way up. No TopMetal1 lies over either capacitor except its own
+top-plate connection, so the macro can strap vss over the bias on
+TopMetal2.
+
+Drawing the bias moved its figures as below. Before is the schematic bias;
+after is the extracted one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic bias
+     - Extracted bias
+   * - ripple at mid-scale and full scale, tt without mismatch, bias's own
+       configuration
+     - 97.71, 49.89 dB
+     - 97.24, 49.39 dB
+   * - ripple at full scale, worst of four samples at every corner, macro
+     - 47.15 dB (ss_cold sample 4)
+     - 46.82 dB (ss_cold sample 2)
+   * - ripple at full scale, worst of four samples at every corner, bias's
+       own configuration
+     - not run
+     - 48.14 dB (ss_cold sample 3)
+   * - ripple at mid-scale, worst of four samples at every corner, macro
+     - 94.45 dB (tt sample 2)
+     - 95.37 dB (ff_hot sample 3)
+   * - wake-up, worst corner
+     - 164.72 ns (ss_cold)
+     - 164.71 ns (ss_cold)
+   * - output noise at tt, mid-scale and full scale
+     - 155 nA, not computed
+     - 155.0 nA, 477.2 nA
+
+Before is the CI run on commit 0b6a53f for the macro's rows, and hand runs
+of ``signoff sim signoff/bias.toml ripple --corner tt --samples 0`` with
+and without ``--schematic`` on commit 7c63f94 for the bias's own
+configuration. After is the run named under Figures. On the extraction, a
+hand run of the ripple deck at tt and full scale (commit 7c63f94) with a
+20 mV, 10 MHz sine on vdda moved vbn by 0.125 mV and vcn by 0.88 mV peak
+to peak, and the differential output by 0.136 mV (49.4 dB). In the wake
+runs of the run named under Figures, vbn was 0.17, 0.17 and 0.08 mV under
+the settled reference's, and the array current 0.15, 0.19 and 0.06 % low,
+when ready rose at tt, ss_cold and ff_hot.
+
+The rppd filter resistors make noise that reaches the output only in
+proportion to the code's distance from mid-scale, because it scales every
+unit alike: at mid-scale the two outputs' shares cancel. A hand run of the
+model bench's .noise with R1 and R3 made noiseless read 154.98 nA at
+mid-scale either way, and 389.1 nA against 477.2 nA at full scale (tt,
+extracted bias). The model therefore takes the bias's noise from the
+difference between the full-scale and mid-scale .noise, and applies it as
+a gain noise of every unit.
 
 Curves
 ------
 
 Each curve was made by doc/curves.py from the results of the CI run named
 under Figures, and names that run. The layouts are layout/plot.py's plots
-of the GDS files of the CI run on commit dadbebf, captioned by
-doc/curves.py with that run (make doc/NAME_layout.png RUN=...); the
-core's GDS has not changed since commit f9c1145, and all three hold the
-same shapes and labels as those of the run on 0b6a53f (KLayout XOR).
+of the GDS files of that run, captioned by doc/curves.py with it
+(make doc/NAME_layout.png RUN=...).
 
 .. figure:: dnl_inl.png
 
    DNL and INL over the 256 codes, the dnl bench's worst mismatch sample at
-   tt (sample 2 of 8).
+   tt (sample 8 of 8).
 
 .. figure:: settle_step.png
 
-   Full-scale step, code 0 to 255 and back, at tt with the core, drivers
-   and clock buffer extracted (signoff/iritxdac.toml's settle bench).
+   Full-scale step, code 0 to 255 and back, at tt with every analog block
+   extracted (signoff/iritxdac.toml's settle bench).
 
 .. figure:: wake.png
 
@@ -294,12 +446,19 @@ same shapes and labels as those of the run on 0b6a53f (KLayout XOR).
 
 .. figure:: driver_layout.png
 
-   The drawn driver, 8.6 um x 21.18 um: latch rows at the bottom, the
-   mirrored gp and gn output stages at the top.
+   The drawn driver, 8.6 um x 31.17 um: the clock and data inverters and
+   the master's write stacks at the bottom, then the master, the slave and
+   the buffers, and the output stages at the top, each half the mirror
+   image of the other.
 
 .. figure:: clkbuf_layout.png
 
    The drawn clock buffer under its 58 um x 58 um hold capacitor on vlow.
+
+.. figure:: bias_layout.png
+
+   The drawn bias: the vbn and vcn hold capacitors along the bottom edge,
+   the reference and PMOS mirror rows along the top.
 
 Model
 -----
@@ -310,19 +469,19 @@ vddd and vss (V) are reals; outp and outn are the pin voltages across the
 50 ohm loads; ready is logic. It contains ctrl itself, the 19 latches on the
 falling edge, and for each side the sum
 
-   I = s(t) x (iref / 100 uA) x sum of the element currents steered to
-   that side, each moving with its rising or falling delay and time
-   constant after its clock edge, plus its glitch area, plus the ripple
-   gain times the change of vdda, plus the noise,
+   I = s(t) x (1 + g) x (iref / 100 uA) x sum of the element currents
+   steered to that side, each moving with its rising or falling delay and
+   time constant after its clock edge, plus its glitch area, plus the
+   ripple gain times the change of vdda, plus the noise,
 
 resolved against the load through the side's output conductance, which
 grows with the units on that side. s(t) is the bias's wake-up envelope
-after en. Its parameters are read at time zero from model_parameters.txt,
+after en, and g the bias's noise, a draw a period common to both sides. Its parameters are read at time zero from model_parameters.txt,
 which the model bench writes at each corner and mismatch sample, and it runs
 in Verilator (make model builds the bench's harness) or in Icarus.
 
 The output delay of the model is the units' mean element delay over both
-directions, on its 10 ps output grid (0.55 ns at tt in the run named under
+directions, on its 10 ps output grid (0.49 ns at tt in the run named under
 Figures). A sample of the output is the mean over the period that holds
 its code, from a falling edge plus that delay to the next, so settling,
 glitches and the skew between elements count against the sample, and a

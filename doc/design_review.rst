@@ -409,7 +409,9 @@ bias around ideal cell currents, and the benches that hold the driver.
        pull-downs, first buffer's pmos, second buffer's nmos). The worst
        unary cell at ss_cold went from 7.0 to 5.4 ps over four samples
        (Design failures, Symmetric driver).
-     - The model bench's delay difference at every corner and sample.
+     - The model bench's delay difference at every corner and sample: the
+       worst unary cell read 4.02, 5.48 and 4.23 ps at tt, ss_cold and
+       ff_hot in the CI run on commit 9ea0779.
    * - DR16
      - moderate
      - The hold bench set only q, but the state lives in the master, so
@@ -418,14 +420,16 @@ bias around ideal cell currents, and the benches that hold the driver.
        pass on a latch that held nothing.
      - The bench sets m, mb, q and qb of every driver and fails when the
        output does not read full scale before en falls.
-     - hold bench at every corner in make test.
+     - hold bench at every corner in make test; in the CI run on commit
+       9ea0779 the output started within 1.2e-4 codes of full scale.
    * - DR17
      - minor
      - The configurations still named the old driver's GDS while its
        schematic had changed, so LVS would fail and the figures would be
        the old driver's.
      - The driver is redrawn for the new schematic.
-     - signoff/driver.toml (DRC, LVS, settling on the extracted driver).
+     - signoff/driver.toml (DRC, LVS, settling on the extracted driver),
+       SIGNOFF PASS in the CI run on commit 9ea0779.
    * - DR18
      - minor
      - The step deck turned u1 to u14 off 2 ns after it turned them on,

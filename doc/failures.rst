@@ -743,6 +743,17 @@ Spread at ss_cold
    worst unary cell at ss_cold went from 7.0 to 5.4 ps over samples 1 to
    4, with a spread of 2.2 ps.
 
+Wake reference off code 128
+   In the clean-clone CI run on commit cd7faec the wake row read the run's
+   length, 248.95 ns, at tt and ff_hot: the waking macro ended 0.10 V and
+   0.011 V of differential output away from its settled reference. The
+   reference's drivers had clk_l tied to vss, so their masters were written
+   from d against set and clear while their slaves held whatever the
+   operating point left; the old driver's set and clear had acted on its
+   slave directly. In the macro the clock buffer holds clk_l high while en
+   is low, so the reference's drivers now take clk_l from the reference's
+   own stopped clock buffer, as the ripple bench's drivers do.
+
 Redrawn driver
 --------------
 

@@ -49,87 +49,39 @@ slowly to vlow, so both switches of a pair are never off together.
 
 ## Results
 
-Figures of `signoff run` in the CI run of 2026-12-26 on commit 0b6a53f
-(`.ci/run` on a clean clone, 49.8 minutes on 8 cores, 272.1 CPU minutes in
-the benches), copied from that run's spec/table.md. All four
-configurations ended SIGNOFF PASS. The clean-clone run on commit dadbebf,
-with the same circuits and GDS files, wrote the same table and the same
-caught faults in 39.9 minutes and 210.3 CPU minutes (Measured CI time). Each drawn leaf's own configuration
-(signoff/core.toml, signoff/driver.toml, signoff/clkbuf.toml) found it DRC
-clean and LVS matched and met its settling row on its extraction at every
-corner: 1.1777 ns, 1.1968 ns and 1.1508 ns at worst (ss_cold), with the
-other blocks as schematics. The core's planted layout fault was caught.
-The macro's configuration met every row at every corner and mismatch
-sample with the core, drivers and clock buffer extracted. Its planted bias
-fault was caught by the full-scale ripple row (33.2 to 36.5 dB), the
-planted driver fault (the qb buffer's PMOS at the symbol's default width,
-in the schematic and the layout) by the model's SNDR row (39.0 to 45.6 dB),
-and the planted logic fault by the self-checking bench. signoff/pending
-still lists the project's own open items: the drivers in the static sweep
-(dnl_drivers), two budgets of the architecture (vlow_bump, idle_budget)
-and the CI time: over its 30-minute aim (ci_under_30_minutes), and a CPU
-sum over 240 minutes in two of the three runs on these circuits
-(ci_cpu_under_240_minutes).
-[doc/datasheet.rst](doc/datasheet.rst) states the macro's figures and curves from
-the same run.
-
-The model's SNDR reads 48.99 to 49.88 dB over the 12 mismatch samples of
-the three corners, against 49.92 dB for an ideal 8-bit quantiser on the
-same 4096 samples of 199 cycles, and 49.75 dB at tt without mismatch
-(49.91 dB before the drivers and clock buffer were drawn). The drawn
-driver turns an element off later after its clock edge than it turns it on:
-the model bench's step deck reads the full-scale fall 37 ps behind the rise
-at tt without mismatch, against 21 ps with the schematic driver (22 ps at
-ff_hot and 57 ps at ss_cold). That difference is distortion, and at tt
-without mismatch the SNDR lies 0.29 dB under the SNR, against 0.16 dB
-before. Each sample is the mean output over the
-period that holds its code, from the falling edge plus the model's output
-delay, so a delay common to every element only shifts the record
-(tests/test_model.py). The model's noise, an estimate from .noise, is
-155 nA rms at tt against 2.26 uA of quantisation noise.
-
-Every transistor row of the macro simulates the extracted core, drivers
-and clock buffer (capacitance only), with the bias as a schematic, ctrl
-through d_cosim (as standard-cell transistors in the power row) and the
-top-level wires estimated from the floorplan (Layout). signoff labels those
-rows "met on the schematic" because the bias is not drawn. Each leaf's own
-settling row is judged with that leaf extracted and the others as
-schematics. The dnl row is the one transistor row judged without the
-drivers: its static sweep sets the switch gates at the drivers' DC levels,
-because with the 19 drivers in, its mismatch runs took up to 20 minutes
-each (signoff/pending, dnl_drivers). Its worst figure moved from 0.219 to
-0.308 LSB because the extracted clock buffer, which precedes the core in
-its deck, changed the order in which the kit draws mismatch, so each sample
-is a new draw. A hand run of that deck (ss_cold, sample 2) with the
-schematic clock buffer in its place reads 0.21927 LSB, the figure before
-the drawing. The model's static agreement reads 0.0001 LSB at every
-corner and sample: the model takes its element currents from 20 of the 256
-codes of the same sweep, so the other codes are predictions, and the array
-adds its element currents almost exactly.
-
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Judged on |
 |---|---|---|---|---|---|---|---|---|
-| full-scale step to within 0.5 LSB, from the latch clock edge; extracted core | at most 2.5 | 1.2238 | ns | ss_cold | 0.83562 | 1.2238 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
-| largest \|DNL\| of a 256-code static sweep, fixed-seed mismatch, every corner | at most 0.5 | 0.30818 | LSB | ss_cold sample 2 | 0.095613 | 0.30818 | met on the schematic | extracted core, bias schematic, switch gates set at the drivers' levels (listed) |
-| 20 mV 10 MHz ripple on vdda against the differential output it causes, at mid-scale; extracted core with mismatch | at least 40 | 94.449 | dB | tt sample 2 | 94.449 | 98.947 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
-| as ripple_midscale, at full scale | at least 40 | 47.153 | dB | ss_cold sample 4 | 47.153 | 49.31 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
-| from enable to the differential output within 0.5 LSB of mid-scale and ready high, whichever is later | at most 200 | 164.72 | ns | ss_cold | 164.68 | 164.72 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
-| vdda current while disabled, reference input off | at most 5 | 2.7614 | uA | ff_hot | 2.7614 | 2.7614 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
-| both supplies, full-scale tone near 10 MHz, logic included as transistors | at most 7 | 4.2314 | mW | tt | 4.2314 | 4.2314 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
-| model, coherent tone near 10 MHz, 4096 samples; parameters from the same corner and mismatch sample | at least 45 | 48.985 | dB | ss_cold sample 4 | 48.985 | 49.882 | met on the schematic | model, parameters from the extracted core, drivers and clock buffer and the bias schematic |
-| largest difference between the model's and the transistors' static transfer over 256 codes | at most 0.15 | 0.0001 | LSB | tt sample 1 | 0.0001 | 0.0001 | met on the schematic | model against the same run's transistor sweep |
-| whole circuit, logic through d_cosim, coherent tone near 10 MHz, short record | at least 45 | 51.301 | dB | tt | 51.301 | 51.301 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
-| whole circuit from enable: full-scale steps and every segment boundary, each settled sample against the ideal line | at most 0.5 | 0.028621 | LSB | ff_hot | 0.01866 | 0.028621 | met on the schematic | extracted core, drivers and clock buffer, bias schematic |
-| self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | logic: RTL and model |
-| outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic: RTL |
-| worst setup slack of the routed logic, slow and fast corners | at least 0 | 1.6153 | ns | tt | 1.6153 | 1.6153 | met | logic: routed standard cells |
-| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1253 | ns | tt | 0.1253 | 0.1253 | met | logic: routed standard cells |
-| violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | logic: routed standard cells |
-| ripple at 100 MHz, worse of mid-scale and full scale; extracted core | at least 30 | 52.775 | dB | ss_cold | 52.775 | 60.438 | met on the schematic (stretch) | extracted core, drivers and clock buffer, bias schematic |
-| model, two tones near 10 MHz | at most -50 | -70.64 | dBc | ss_cold | -70.77 | -70.64 | met on the schematic (stretch) | model, parameters from the extracted core, drivers and clock buffer and the bias schematic |
-| full-scale step to within 0.5 LSB, from the latch clock edge; extracted core | at most 2.5 | 1.1777 | ns | ss_cold | 0.8104 | 1.1777 | met | extracted core, other blocks schematic |
-| full-scale step to within 0.5 LSB, from the latch clock edge; extracted driver | at most 2.5 | 1.1968 | ns | ss_cold | 0.75738 | 1.1968 | met | extracted driver, other blocks schematic |
-| full-scale step to within 0.5 LSB, from the latch clock edge; extracted clkbuf | at most 2.5 | 1.1508 | ns | ss_cold | 0.73095 | 1.1508 | met | extracted clock buffer, other blocks schematic |
+| full-scale step to within 0.5 LSB, from the latch clock edge; extracted core | at most 2.5 | 1.0272 | ns | ss_cold | 0.73825 | 1.0272 | met | extracted bias, core, drivers and clock buffer |
+| largest \|DNL\| of a 256-code static sweep, fixed-seed mismatch, every corner | at most 0.5 | 0.24188 | LSB | ss_cold sample 8 | 0.083521 | 0.24188 | met | extracted bias and core, switch gates at the drivers' levels |
+| 20 mV 10 MHz ripple on vdda against the differential output it causes, at mid-scale; extracted core with mismatch | at least 40 | 95.368 | dB | ff_hot sample 3 | 95.368 | 99.434 | met | extracted bias, core, drivers and clock buffer |
+| as ripple_midscale, at full scale | at least 40 | 46.817 | dB | ss_cold sample 2 | 46.817 | 48.714 | met | extracted bias, core, drivers and clock buffer |
+| from enable to the differential output within 0.5 LSB of mid-scale and ready high, whichever is later | at most 200 | 164.71 | ns | ss_cold | 164.68 | 164.71 | met on the schematic | extracted bias, core, drivers and clock buffer |
+| vdda current while disabled, reference input off | at most 5 | 2.7612 | uA | ff_hot | 2.7612 | 2.7612 | met on the schematic | extracted bias, core, drivers and clock buffer |
+| both supplies, full-scale tone near 10 MHz, logic included as transistors | at most 7 | 4.5309 | mW | tt | 4.5309 | 4.5309 | met on the schematic | extracted bias, core, drivers and clock buffer |
+| model, coherent tone near 10 MHz, 4096 samples; parameters from the same corner and mismatch sample | at least 45 | 49.372 | dB | ss_cold sample 4 | 49.372 | 49.965 | met | model, parameters from the extracted bias, core, drivers and clock buffer |
+| largest difference between the model's and the transistors' static transfer over 256 codes | at most 0.15 | 0.0001 | LSB | tt sample 1 | 0.0001 | 0.0001 | met | model, parameters from the extracted bias, core, drivers and clock buffer, against the same circuit's transistors |
+| whole circuit, logic through d_cosim, coherent tone near 10 MHz, short record | at least 45 | 51.301 | dB | tt | 51.301 | 51.301 | met on the schematic | extracted bias, core, drivers and clock buffer |
+| whole circuit from enable: full-scale steps and every segment boundary, each settled sample against the ideal line | at most 0.5 | 0.091293 | LSB | ss_cold | 0.041513 | 0.091293 | met on the schematic | extracted bias, core, drivers and clock buffer |
+| self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model, Icarus and Verilator |
+| outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL, Icarus and Verilator |
+| worst setup slack of the routed logic, slow and fast corners | at least 0 | 1.6153 | ns | tt | 1.6153 | 1.6153 | met | routed standard cells, slow and fast corners |
+| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1253 | ns | tt | 0.1253 | 0.1253 | met | routed standard cells, slow and fast corners |
+| violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed standard cells |
+| ripple at 100 MHz, worse of mid-scale and full scale; extracted core | at least 30 | 52.559 | dB | ss_cold | 52.559 | 59.653 | met (stretch) | extracted bias, core, drivers and clock buffer |
+| model, two tones near 10 MHz | at most -50 | -70.53 | dBc | ss_cold | -70.66 | -70.53 | met (stretch) | model, parameters from the extracted bias, core, drivers and clock buffer |
+| full-scale step to within 0.5 LSB, from the latch clock edge; extracted core | at most 2.5 | 0.97586 | ns | ss_cold | 0.71791 | 0.97586 | met | extracted core; bias, drivers and clock buffer schematic |
+| full-scale step to within 0.5 LSB, from the latch clock edge; extracted driver | at most 2.5 | 1.0071 | ns | ss_cold | 0.67455 | 1.0071 | met | extracted driver; bias, core and clock buffer schematic |
+| full-scale step to within 0.5 LSB, from the latch clock edge; extracted clkbuf | at most 2.5 | 0.95749 | ns | ss_cold | 0.65231 | 0.95749 | met | extracted clock buffer; bias, core and drivers schematic |
+| 20 mV 10 MHz ripple on vdda against the differential output it causes, at full scale; extracted bias with mismatch | at least 40 | 49.365 | dB | tt sample 3 | 49.365 | 49.407 | met | extracted bias; core, drivers and clock buffer schematic |
+| as ripple_fullscale, with four mismatch samples at every corner; extracted bias | at least 40 | 48.136 | dB | ss_cold sample 3 | 48.136 | 49.633 | met | extracted bias; core, drivers and clock buffer schematic |
+
+Figures of `signoff run` in the CI run of 2026-12-26 on commit 9ea0779
+(`.ci/run` on a clean clone, 70.1 minutes on 8 cores), from that run's
+spec/table.md, the drawn leaves' own rows last. All five configurations
+ended SIGNOFF PASS and the planted faults were caught. Rows whose decks
+hold ctrl's standard cells read "met on the schematic", because ctrl is
+not drawn yet. signoff/pending lists what is open, and doc/datasheet.rst
+gives each figure's conditions and history.
 
 ## Layout
 
@@ -182,34 +134,38 @@ cells beside them (12.4 um for gp7).
 | driver row | 19 drivers on an 8.6 um pitch, 163.4 um long, x = -1.26 to 162.14 um in the core's coordinates |
 | channel between the core and the row | 4.0 um |
 | clock buffer | right of the row from x = 163.14 um, bottom edges aligned |
-| clk_l | 163.4 um along the row inside the drivers, 4.1 um from the clock buffer |
-| vlow | 163.4 um along the row inside the drivers, 7.2 um from the clock buffer |
+| clk_l | 163.4 um along the row inside the drivers, 3.1 um from the clock buffer |
+| vlow | 163.4 um along the row inside the drivers, 16.8 um from the clock buffer |
 | gate lines | 4.3 to 16.4 um, of which the jogs are 0.3 to 12.4 um |
+| bias | above the core, its origin at x = 0, y = 81.33 um in the core's coordinates, 4.0 um of channel between them |
+| vbn, vcn, vss | 4.0 um each, straight down from the bias's bottom-edge pins to the core's top-edge pins |
+| ivlow, en, fast | 239.4, 158.4 and 144.1 um, down the right side of the bias and the core to the clock buffer (ivlow, en) and to the driver row's bottom (fast) |
 
 layout/floorplan.py types out these wires (build/wires.spice) from the
-floorplan and the pins of the three GDS files, as capacitance to the
+floorplan and the pins of the four GDS files, as capacitance to the
 substrate from the kit's Magic extraction rules, and every deck that holds
 the drivers instantiates it. The wires inside the drawn leaves come from
 their extraction. Where a configuration simulates the drivers as
-schematics (signoff/core.toml, signoff/clkbuf.toml), the wires also carry
-clk_l's and vlow's wiring inside the row, 19 times what one driver of
-commit 1ba585d extracted (4.63 fF and 3.00 fF). The redrawn driver
-extracts 3.51 fF and 5.31 fF, which layout/floorplan.py does not carry
-yet. The lengths in the table above
-are from `layout/floorplan.py --table` on the GDS of commit 1ba585d.
+schematics (signoff/core.toml, signoff/clkbuf.toml, signoff/bias.toml),
+the wires also carry clk_l's and vlow's wiring inside the row, 19 times
+what one drawn driver extracts (3.51 fF and 5.31 fF on commit 41f0c7f).
+The bias's own wires (vbn, vcn, ivlow, en and fast) are a second
+subcircuit of the same file. The lengths in the table above are from
+`layout/floorplan.py --table` on the GDS of the CI run of 2026-12-26 on commit 9ea0779.
 
 The planted layout fault (tests/faults/layout_centre_cell.patch) types one
 unit of the centre block to the wrong binary cell, and the core's LVS
-catches it. The drawn driver and clock buffer bring no planted fault of
-their own, because their DRC and LVS are the same checks of the same tool,
-which that fault already shows to catch a slip. The planted driver fault,
-which moves the model's SNDR, now patches the driver's schematic and its
-layout alike.
+catches it. The drawn driver, clock buffer and bias bring no planted fault
+of their own, because their DRC and LVS are the same checks of the same
+tool, which that fault already shows to catch a slip. The planted driver
+and bias faults, which move the model's SNDR and the full-scale ripple
+row, patch the schematic and the layout alike, so the macro's LVS matches
+and the extraction carries the slip.
 
-doc/core_layout.png, doc/driver_layout.png and doc/clkbuf_layout.png are
-layout/plot.py's plots of the GDS files of the CI run on commit dadbebf,
-each captioned with that run by doc/curves.py (`make doc/core_layout.png
-RUN="CI run of <date> on commit <hash>"`).
+doc/core_layout.png, doc/driver_layout.png, doc/clkbuf_layout.png and
+doc/bias_layout.png are layout/plot.py's plots of the GDS files of the CI
+run on commit 9ea0779, each captioned with that run by doc/curves.py
+(`make doc/core_layout.png RUN="CI run of <date> on commit <hash>"`).
 
 ## Building and testing
 
@@ -218,22 +174,23 @@ its Python module, Verilator, Icarus Verilog, Yosys, Python 3 with numpy,
 pytest and pytest-xdist, matplotlib for the datasheet's curves (doc/curves.py, not run in CI), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2
 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. `make`
 netlists the xschem leaf cells, types out the core's schematic, draws the
-core, the driver and the clock buffer with Magic, types out the top-level
+core, the driver, the clock buffer and the bias with Magic, types out the top-level
 wires from the floorplan (layout/floorplan.py), builds ctrl for ngspice and
-synthesises it onto the kit's standard cells. `make test` runs seven jobs
+synthesises it onto the kit's standard cells. `make test` runs eight jobs
 side by side, each printing its output when it ends: the pytest tests
 across the cores, the project's own check of three layout rules on each
 drawn leaf (layout/rules.py: the well and substrate tie distances LU.a and
 LU.b, and the wide-metal spacing), the hold bench at every corner (no row
 of the specification uses it, so signoff run leaves it out, and its deck
-fails the run when mid-scale is not held), `signoff run` on
-signoff/core.toml, signoff/driver.toml and signoff/clkbuf.toml, each of
-which checks its drawn leaf's DRC and LVS, extracts it and simulates the
-macro's settling with that leaf extracted, and `signoff run
-signoff/iritxdac.toml`, which simulates every bench at the typical,
-slow-cold and fast-hot corners, with the extracted core, drivers and clock
-buffer wherever they are simulated, and holds each figure to the
-specification. The last line of each is the verdict, and only SIGNOFF PASS
+fails the run when the latches do not start at full scale or mid-scale
+is not held), `signoff run` on signoff/core.toml, signoff/driver.toml,
+signoff/clkbuf.toml and signoff/bias.toml, each of which checks its drawn
+leaf's DRC and LVS, extracts it and simulates that leaf's own row with it
+extracted (settling for the first three, full-scale ripple with mismatch
+at every corner for the bias), and `signoff run signoff/iritxdac.toml`,
+which simulates every bench at the typical, slow-cold and fast-hot
+corners, with the extracted bias, core, drivers and clock buffer wherever
+they are simulated, and holds each figure to the specification. The last line of each is the verdict, and only SIGNOFF PASS
 is signed off. Rows that are not met yet, and parts not built yet, are
 listed in signoff/pending with their
 reasons. CI runs `.ci/run`.
@@ -244,18 +201,23 @@ slow and fast corners with a 5 % derate.
 
 The real-number model (model/iritxdac_model.sv) is the macro in one
 SystemVerilog module, with ctrl inside. The bench model (model/bench.py)
-simulates the bias and the extracted clock buffer, drivers and core at each corner
+simulates the extracted bias, clock buffer, drivers and core at each corner
 and mismatch sample: a static deck (the 256-code sweep, output conductance,
-vdda ripple gain, .noise and the bias's wake-up) and a step deck through
-the drivers (rising and falling delay and time constant, and glitch, of each
-element). It writes the
+vdda ripple gain, .noise at mid-scale and full scale, and the bias's
+wake-up) and a step deck through the drivers (rising and falling delay and
+time constant, and glitch, of each element, and when each element's gate
+lines cross as it turns on and off). It writes the
 model's parameters, runs the model in its Verilator harness (`make model`),
 and prints the model's SNDR on a 4096-sample tone of 199 cycles, each
 sample the mean output over the period that holds its code, its
 two-tone IMD3, and its largest static difference from the same run's
 transistor sweep. The element currents come from 20 of the 256 codes, so
-the other codes test the model. The model's noise is an estimate from
-.noise at mid-scale, because ngspice has no periodic noise analysis.
+the other codes test the model. It also prints each element's turn-off
+minus turn-on delay, the worst unary cell's and the unit-weighted mean.
+The model's noise is an estimate from .noise, because ngspice has no
+periodic noise analysis: white noise at the mid-scale level on each side,
+and the bias's share, which scales every unit alike, from what full scale
+adds.
 doc/datasheet.rst describes the macro for its users.
 
 | Folder | Contents |
