@@ -74,13 +74,11 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl | build
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout_$*.log 2>&1
 	test -s $@ || { tail -n 20 build/layout_$*.log; false; }
+	$(FINISH_$*)
 
 # Magic writes the bias's rppd resistors without their EXTBlock
-build/layout/bias.gds: layout/bias.tcl layout/paint.tcl layout/extblock.py | build
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout_bias.log 2>&1
-	test -s $@ || { tail -n 20 build/layout_bias.log; false; }
-	$(PYTHON_EXE) layout/extblock.py $@
+FINISH_bias = $(PYTHON_EXE) layout/extblock.py $@
+build/layout/bias.gds: layout/extblock.py
 
 # top-level wire loads from the floorplan, for every deck that holds the drivers
 build/wires.spice: layout/floorplan.py $(LAYOUTS:%=build/layout/%.gds)
