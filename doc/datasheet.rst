@@ -197,7 +197,7 @@ and q drives gn, each through two inverters and an output stage that pulls
 its line up to vddd in about 0.1 ns and lets it fall slowly to vlow, so the
 two lines cross high and the pair is never off together.
 
-An element's turn-off is the mirror image of its turn-on: in each
+An element's turn-off is the mirror image of its turn-on. In each
 direction the line that rises follows the slave's falling output and the
 line that falls follows its rising one, through devices of the same size
 and wiring of the same length (the drawn driver's two halves are mirror
