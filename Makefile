@@ -38,15 +38,17 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 logic: build/ctrl_cosim.so build/ctrl_cells.spice
 
+CTRL_SOURCES := rtl/ctrl.sv rtl/clock_gate.sv
+
 # vlnggen names the library after a .v source, so with only .sv it writes '.so'
-build/ctrl_cosim.so: rtl/ctrl_cosim.sv rtl/ctrl.sv | build
+build/ctrl_cosim.so: rtl/ctrl_cosim.sv $(CTRL_SOURCES) | build
 	rm -rf build/vlnggen && mkdir build/vlnggen
 	cd build/vlnggen && ngspice vlnggen -- --top-module ctrl_cosim $(abspath $^) > vlnggen.log 2>&1
 	test -s build/vlnggen/.so || { tail -n 20 build/vlnggen/vlnggen.log; false; }
 	mv build/vlnggen/.so $@
 
-build/ctrl_cells.spice: rtl/ctrl.sv netlist/ctrl_cells.py | build
-	$(PYTHON) netlist/ctrl_cells.py $(STDCELL) $< > $@.tmp && mv $@.tmp $@
+build/ctrl_cells.spice: $(CTRL_SOURCES) netlist/ctrl_cells.py | build
+	$(PYTHON) netlist/ctrl_cells.py $(STDCELL) $(CTRL_SOURCES) > $@.tmp && mv $@.tmp $@
 
 # ctrl through the stock OpenROAD flow; signoff runs the same script as the bench flow
 flow:
@@ -54,7 +56,7 @@ flow:
 
 # real-number model and its harness; the model bench runs the binary with
 # each corner's parameter file
-MODEL_SOURCES := model/harness.sv model/iritxdac_model.sv rtl/ctrl.sv
+MODEL_SOURCES := model/harness.sv model/iritxdac_model.sv $(CTRL_SOURCES)
 
 model: build/model/Vharness
 

@@ -22,8 +22,8 @@ for tool in iverilog vvp verilator; do
     command -v "$tool" > /dev/null 2>&1 || fail "$tool is not on PATH"
 done
 
-sources=(tests/logic/tb_reset.sv rtl/ctrl.sv)
-bench_sources=(tests/logic/tb_ctrl.sv model/iritxdac_model.sv rtl/ctrl.sv)
+sources=(tests/logic/tb_reset.sv rtl/ctrl.sv rtl/clock_gate.sv)
+bench_sources=(tests/logic/tb_ctrl.sv model/iritxdac_model.sv rtl/ctrl.sv rtl/clock_gate.sv)
 for file in "${sources[@]}" "${bench_sources[@]}"; do
     [ -f "$file" ] || fail "missing $file"
 done

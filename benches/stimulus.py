@@ -72,11 +72,9 @@ def write(name, codes, clock, pulses=None):
     if clock:
         lines.append(f"ven en_source 0 pwl(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + EDGE:.4e} {{enable}})")
     else:
-        # ctrl in d_cosim is a cycle model: its asynchronous reset acts on a
-        # falling edge of en, or on a clock edge while en is low, where the
-        # silicon's flops are held by the level. With the clock stopped, en
-        # starts high and falls at 1 ns, so the model is reset as the silicon
-        # would be, then rises at ENABLE_AT as in the other benches.
+        # With the clock stopped, en starts high, so that the latches can
+        # start from a stale word, falls at 1 ns and rises at ENABLE_AT as in
+        # the other benches.
         points = [(0, "{enable}"), (RESET_EDGE_AT, "{enable}"), (RESET_EDGE_AT + EDGE, 0),
                   (ENABLE_AT, 0), (ENABLE_AT + EDGE, "{enable}")]
         lines.append(f"ven en_source 0 {pwl(points)}")

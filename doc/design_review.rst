@@ -437,3 +437,26 @@ bias around ideal cell currents, and the benches that hold the driver.
        read -0.94 ps at ss_cold against about 0 at a 5 ns spacing.
      - Two idle periods stand before and after the steps of u1 to u14.
      - model bench's step deck.
+
+Disabled current review
+-----------------------
+
+A whole-circuit run with ctrl as standard cells and en low found the case
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR19
+     - moderate
+     - With en low and clk running, ctrl's 28 registers drew 89 uA from
+       vddd at tt.
+     - Registers take clk gated by en, through a latch opening in clk's
+       low phase.
+     - idle bench, disabled_clock_current at every corner.

@@ -487,6 +487,50 @@ Flow under a parallel make
    now calls the flow's make without the caller's MAKEFLAGS; under make -j5
    the old script failed the same way and the new one passes.
 
+Clock running while disabled
+   ctrl's 28 registers took clk straight from the pin. en held them in
+   reset, but with the clock running their clock inverters still switched
+   every cycle, and vddd carried 89.35 uA more than with the clock stopped
+   (idle bench at tt, with ctrl as standard cells, on commit 789695f with
+   this bench). The idle bench had judged vdda alone. ctrl's registers now
+   take a clock gated by en (rtl/clock_gate.sv): a latch that en resets and
+   that opens in clk's low phase, and an and of clk with the latch. The same
+   run now reads 0.014 uA. A plain and of clk and en, tried in the logic
+   bench, gives the registers an edge as soon as en rises while clk is high,
+   so ready rose one edge early; the bench's ten phases of en catch it.
+
+Clock gate as synthesised
+   Yosys folded the behavioural latch's reset into its data and opened it
+   with a nand of clk and en, so an en that rose while clk was high raced
+   the latch's closing. The gate is written with kit cells under SYNTHESIS
+   (nor2b, dlhrq and and2), and simulators read the behavioural form.
+
+Clock tree ahead of the gate
+   The stock flow's clock tree started at the clk pin and put a buf_4 root,
+   a buf_4 branch and three buf_4 delay cells in front of the gate, which
+   would have switched while en was low. The tree now starts at the gate's
+   output (CTS_ARGS with -clk_nets clk_gated), and clk reaches the nor and
+   the and alone. The flow bench read 1.2437 ns of setup and 0.1135 ns of
+   hold slack after the change, against 1.2083 and 0.1147 ns with the tree
+   from clk.
+
+Reset from an edge of en in simulation
+   Icarus and Verilator take an asynchronous reset from the fall of en, and
+   the benches had reset ctrl with clock edges while en was low, which no
+   longer reach the registers. The logic benches and the model's harness
+   now start with en high and drop it before the first clock edge, and
+   ctrl's d_cosim netlist holds the model's en high for its first 0.1 ns.
+   Without it, in the smoke deck, the model came out of power-up with fast
+   low and therm at zero.
+
+Operating point of ctrl's cells at ss_cold
+   The idle bench's operating point with ctrl as standard cells failed at
+   ss_cold with a singular matrix in devices that are off at -40 C, and
+   gmin and source stepping failed too. Ramping the supplies from zero
+   instead left the windows inside the start-up: vdda read 1.04 uA at tt
+   against 0.08 uA. 10 Tohm from every node to ground (rshunt) lets the
+   operating point converge and adds 0.2 nA to vddd at ff_hot.
+
 Model
 -----
 

@@ -3,7 +3,7 @@ flow_dir := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 export DESIGN_NAME = ctrl
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(abspath $(flow_dir)../rtl/ctrl.sv)
+export VERILOG_FILES = $(abspath $(flow_dir)../rtl/ctrl.sv $(flow_dir)../rtl/clock_gate.sv)
 export SDC_FILE = $(flow_dir)ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -20,10 +20,11 @@ export PLACE_DENSITY = 0.6
 # The platform's tracks are off the cells' pin grid, so they are redefined.
 export MAKE_TRACKS = $(flow_dir)tracks.tcl
 
-# The kit's fanout limit of 8 binds the clock tree too, so leaves take at most
-# 8 sinks and the root is buffered every 100 um.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The clock tree is built from the clock gate's output alone, so that no
+# buffer on clk follows the clock while en is low. The kit's fanout limit of
+# 8 binds the tree too, so leaves take at most 8 sinks and the root is
+# buffered every 100 um.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 -distance_between_buffers 100 -clk_nets clk_gated
 
 # routing
 export FASTROUTE_TCL = $(flow_dir)fastroute.tcl

@@ -8,8 +8,10 @@ module harness;
     // record length, start-up and tone cycles, from the model bench
     int length, start_up, tone_cycles, low_cycles, high_cycles;
 
+    // en falls before the first clock edge, because a simulator takes the
+    // asynchronous reset of ctrl's gated registers from the fall of en alone
     logic       clk = 1'b0;
-    logic       en = 1'b0;
+    logic       en = 1'b1;
     logic [7:0] code = 8'd128;
     real        iref = 100.0e-6;
     real        vdda = 1.2;
@@ -105,6 +107,7 @@ module harness;
             $fatal(1, "harness: +length=, +start_up=, +tone=, +low= and +high= must be given");
 
         // wake-up
+        #0.5 en = 1'b0;
         repeat (4) @(posedge clk);
         #1.0 en = 1'b1;
         en_at = $realtime;

@@ -8,6 +8,8 @@ from pathlib import Path
 PORTS = (["vddd", "vss", "en", "clk"] + [f"code{i}" for i in range(7, -1, -1)]
          + ["ready", "fast"] + [f"t{i}" for i in range(14, -1, -1)] + [f"b{i}" for i in range(3, -1, -1)])
 BUSES = {"code": "code", "therm": "t", "bin": "b"}
+# inner nets that the tests probe, named as in ctrl
+PROBED = ["clk_gated"]
 POWER = {"VDD": "vddd", "VSS": "vss"}
 USAGE = "usage: python3 netlist/ctrl_cells.py STDCELL_FOLDER RTL... > build/ctrl_cells.spice"
 
@@ -19,7 +21,7 @@ def synthesise(liberty, sources, folder):
     dont_use = " ".join(f"-dont_use {cell}" for cell in DONT_USE)
     script = "; ".join([
         f"read_liberty -lib {liberty}",
-        f"read_slang {' '.join(map(str, sources))} --top ctrl",
+        f"read_slang -D SYNTHESIS {' '.join(map(str, sources))} --top ctrl",
         "synth -top ctrl -flatten",
         f"dfflibmap -liberty {liberty} {dont_use}",
         "opt",
@@ -55,6 +57,13 @@ def net_names(module):
             names[bit] = name
     if sorted(names.values()) != sorted(PORTS[2:]):
         sys.exit(f"ctrl has the ports {sorted(names.values())}")
+    for name in PROBED:
+        if name not in module["netnames"]:
+            sys.exit(f"ctrl has no net {name}")
+        bit = module["netnames"][name]["bits"][0]
+        if bit in names:
+            sys.exit(f"net {name} is the port {names[bit]}")
+        names[bit] = name
     return names
 
 

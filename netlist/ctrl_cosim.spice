@@ -5,9 +5,20 @@
 * thresholds at half the lowest and the highest vddd
 ainputs [%vd(en vss) %vd(clk vss) %vd(code7 vss) %vd(code6 vss) %vd(code5 vss) %vd(code4 vss)
 + %vd(code3 vss) %vd(code2 vss) %vd(code1 vss) %vd(code0 vss)]
-+ [en_logic clk_logic code7_logic code6_logic code5_logic code4_logic
++ [en_pin_logic clk_logic code7_logic code6_logic code5_logic code4_logic
 + code3_logic code2_logic code1_logic code0_logic] ctrl_inputs
 .model ctrl_inputs adc_bridge in_low=0.54 in_high=0.66 rise_delay=0.5n fall_delay=0.5n
+
+* power-up reset
+* Verilator starts every register at zero and takes the asynchronous reset
+* from a fall of en alone, where the silicon's registers follow its level,
+* so the model's en is held high for its first 0.1 ns, before the first
+* clock edge reaches it through the bridge.
+vstartup startup vss pwl(0 1 0.1n 1 0.11n 0)
+astartup [%vd(startup vss)] [startup_logic] ctrl_startup
+.model ctrl_startup adc_bridge in_low=0.4 in_high=0.6 rise_delay=1p fall_delay=1p
+aenable [en_pin_logic startup_logic] en_logic ctrl_enable
+.model ctrl_enable d_or rise_delay=1p fall_delay=1p
 
 * register, decode and sequencer
 actrl [en_logic clk_logic code7_logic code6_logic code5_logic code4_logic

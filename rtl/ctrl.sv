@@ -21,10 +21,15 @@ module ctrl #(
     localparam logic [14:0] THERM_MID = 15'h00ff;
     localparam logic [3:0]  BIN_MID   = 4'h0;
 
+    // clock gate
+    logic clk_gated;
+
+    clock_gate gate (.clk(clk), .en(en), .clk_gated(clk_gated));
+
     // enable synchroniser
     logic en_meta, en_sync;
 
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge clk_gated or negedge en) begin
         if (!en) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
@@ -37,7 +42,7 @@ module ctrl #(
     // wake-up counter
     logic [COUNT_WIDTH-1:0] count;
 
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge clk_gated or negedge en) begin
         if (!en)
             count <= '0;
         else if (en_sync && count != COUNT_END)
@@ -52,7 +57,7 @@ module ctrl #(
         fast_next  = fast & (count != COUNT_FAST);
     end
 
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge clk_gated or negedge en) begin
         if (!en) begin
             ready <= 1'b0;
             fast  <= 1'b1;
@@ -83,7 +88,7 @@ module ctrl #(
     end
 
     // output register
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge clk_gated or negedge en) begin
         if (!en) begin
             therm <= THERM_MID;
             bin   <= BIN_MID;

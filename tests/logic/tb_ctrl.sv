@@ -10,10 +10,12 @@ module tb_ctrl;
     localparam int      SYNC_EDGES = 2;
     localparam int      SHOWN = 20;
 
-    // Initialised in the declarations so that nothing fires at time zero
-    // and the first reset comes from clock edges with en low.
+    // Initialised in the declarations so that nothing fires at time zero.
+    // en falls at 0.5 ns, before the first clock edge, because the gated
+    // clock gives the registers no edge while en is low and a simulator
+    // takes their asynchronous reset from the fall of en alone.
     logic       clk = 1'b0;
-    logic       en = 1'b0;
+    logic       en = 1'b1;
     logic       clock_running = 1'b1;
     logic [7:0] code = 8'h3c;
     real        iref = 100.0e-6;
@@ -187,8 +189,17 @@ module tb_ctrl;
 
     always @(clk) if (counting) clock_edges++;
 
+    // times of en's rise after a rising edge of clk
+    realtime en_phases [10] = '{0.3, 0.8, 1.3, 1.8, 3.1, 3.5, 3.9, 4.3, 4.7, 4.9};
+
+    // rising edges that reach the registers while en is low
+    int disabled_edges = 0;
+
+    always @(posedge dut.control.clk_gated) if (!en) disabled_edges++;
+
     initial begin
-        // reset from the unknown state by clock edges with en low
+        // reset from the unknown state, then two edges with en low
+        #0.5 en = 1'b0;
         repeat (2) @(posedge clk);
         #0.2 checking = 1'b1;
         cycles(4);
@@ -243,6 +254,20 @@ module tb_ctrl;
         // clock back with en low
         clock_running = 1'b1;
         cycles(4);
+
+        // en rises at ten phases of the clock, four while it is high and six
+        // while it is low. None lies within an output grid step before a
+        // check of the model, whose outputs follow en from their next grid
+        // point.
+        foreach (en_phases[phase]) begin
+            @(posedge clk);
+            #(en_phases[phase]) en = 1'b1;
+            cycles(ready_edge + 2);
+            @(posedge clk);
+            #1.0 en = 1'b0;
+            check_reset($sformatf("en fell after the wake-up from phase %0d", phase));
+        end
+        check(disabled_edges == 0, $sformatf("%0d rising edges reached the registers with en low", disabled_edges));
 
         checking = 1'b0;
         $display("RESULT failures=%0d checks=%0d", failures, checks);

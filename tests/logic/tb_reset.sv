@@ -2,10 +2,13 @@
 
 module tb_reset;
 
-    // Initialised in the declarations so that nothing fires at time zero
-    // and the reset comes from clock edges with en low, as at power-up.
+    // Initialised in the declarations so that nothing fires at time zero.
+    // en falls at 0.5 ns, before the first clock edge, because the gated
+    // clock gives the registers no edge while en is low and a simulator
+    // takes their asynchronous reset from the fall of en, where the
+    // silicon's registers follow its level.
     logic        clk = 1'b0;
-    logic        en = 1'b0;
+    logic        en = 1'b1;
     logic        clock_running = 1'b1;
     logic [7:0]  code = 8'h3c;
     logic        ready, fast;
@@ -42,7 +45,8 @@ module tb_reset;
         fast_time = 0.0;
         ready_time = 0.0;
         woke = 0;
-        #1;
+        #0.5 en = 1'b0;
+        #0.5;
         $display("t=%0t before any edge: ready fast therm bin = %b %b %b %b",
                  $realtime, ready, fast, therm, bin);
 

@@ -225,7 +225,7 @@ doc/datasheet.rst describes the macro for its users.
 | schematic/ | xschem leaf cells: bias, unit, switch, driver, clkbuf |
 | netlist/ | the core's schematic (typed out by core.py), the top level, ctrl for d_cosim, the script that maps ctrl onto standard cells, and the drivers' row setting for each configuration |
 | layout/ | the Magic scripts of the core, driver and clock buffer with their shared painting procedures, the floorplan's wire estimate, the plots and the layout rule check |
-| rtl/ | ctrl in SystemVerilog |
+| rtl/ | ctrl and its clock gate in SystemVerilog, and the vector wrapper for d_cosim |
 | model/ | the real-number model, its harness, and the model bench with its decks |
 | flow/ | ctrl's configuration, constraints and script for the stock OpenROAD flow |
 | benches/ | ngspice decks and their shared fixture and stimulus |
