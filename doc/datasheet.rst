@@ -14,10 +14,14 @@ collapse when the code changes.
 
 A code is registered on the rising edge of clk and reaches the output
 after the following falling edge, when the 19 latches capture the decoded
-word. While en is low the macro draws only leakage and ctrl is held in
-reset. After en rises, the bias charges quickly and then settles behind its
-filter, and ready rises on the 33rd rising clock edge after en. Until ready
-rises the array is held at mid-scale (code 128), whatever the code input.
+word. While en is low ctrl is held in reset and the macro draws only
+leakage, whether the clock runs or not: at most 2.766 uA from vdda
+(ff_hot), and at most 0.013 uA more from vddd with the clock running than
+with it stopped (tt), in the CI run of 2026-12-26 on commit 1780661
+(Power-down). After en rises, the bias charges quickly and then settles
+behind its filter, and ready rises on the 33rd rising clock edge after en.
+Until ready rises the array is held at mid-scale (code 128), whatever the
+code input.
 
 Block diagram
 -------------
@@ -130,6 +134,14 @@ Timing
    * - ready after en
      - the 33rd rising edge of clk after en (two to synchronise en, 30
        counted, one to register ready), 160 to 165 ns at 200 MHz
+   * - en against clk
+     - any phase; ctrl's registers take clk through a gate that opens in
+       the first low phase of clk after en rises, so an en that rises
+       0.29 ns or more before a rising edge of clk counts that edge as the
+       first, one that rises 0.13 ns or less before it counts the next, and
+       in between the first edge reaches the registers up to 0.16 ns late
+       (ctrl's standard cells at tt, crossings at half vddd, hand runs of
+       tests/cases/ctrl_gate_phase.sp on commit 1780661)
    * - output during wake-up
      - code 128 until ready rises
    * - output after en falls
@@ -141,13 +153,13 @@ Figures
 .. include:: figures.rst
 
 All five configurations ended SIGNOFF PASS in that run, which took
-70.1 minutes on 8 cores and 369.0 CPU minutes in its benches (Measured
+62.6 minutes on 8 cores and 344.5 CPU minutes in its benches (Measured
 CI time).
 
 The macro's transistor rows simulate the extracted bias, core, drivers and
 clock buffer (capacitance only), ctrl through d_cosim (as standard-cell
-transistors in the power row), and the top-level wires estimated from the
-floorplan. The last rows of the table are each drawn block's own rows,
+transistors in the power and idle rows), and the top-level wires estimated
+from the floorplan. The last rows of the table are each drawn block's own rows,
 from its own configuration, with that block extracted and the other blocks
 as schematics; the bias's locked row draws its four mismatch samples at tt,
 and a row of the project's own draws them at every corner. The dnl row
@@ -181,6 +193,59 @@ element currents almost exactly. The model takes its 19 element currents
 from 20 of the 256 codes of the same sweep, and its output conductance,
 which grows with the units on each side, from 50 mV moves of each pin at
 codes 0 and 255, so the other 236 codes are predictions.
+
+Power-down
+----------
+
+While en is low the bias opens the iref input and pulls vbn and vcn to
+vss, the drivers' latches are set to code 128 and the clock buffer holds
+their clock, and ctrl's registers are held in reset behind a clock gate
+that en holds shut. The gate is a latch that en resets and that opens in
+the first low phase of clk after en rises, and an and of clk with it.
+While en is low the running clock reaches only that and and the nor that
+opens the latch, so neither supply carries more than leakage whether clk
+runs or not.
+
+The idle bench simulates the whole circuit with ctrl as standard cells,
+the reference off and en low, with the clock running for 102.5 ns and then
+stopped low. vdda is its mean from 50 to 100 ns. The clock's share of
+vddd is the mean over the 12 periods from 42.5 to 102.5 ns less the mean
+from 107.5 to 127.5 ns. In the CI run of 2026-12-26 on commit 1780661:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdda
+     - vddd, clock stopped
+     - vddd added by the running clock
+   * - tt
+     - 0.084 uA
+     - 0.060 uA
+     - 0.013 uA
+   * - ss_cold
+     - 0.0003 uA
+     - 0.003 uA
+     - -0.006 uA
+   * - ff_hot
+     - 2.766 uA
+     - 3.076 uA
+     - -0.003 uA
+
+The locked row (disabled_current) holds vdda at ff_hot to 5 uA, and a row
+of the project's own (disabled_clock_current) holds the clock's share of
+vddd to 1 uA at every corner. A reading a few nA below zero means that the
+clock adds no current that the bench resolves. The clock's edges drive
+displacement currents of about 150 uA peak through vddd, which cancel over
+whole periods (hand run at tt with the waveform saved). The stopped-clock
+figures include about 0.2 nA through the 10 Tohm shunts that the bench's
+operating point needs. Before the gate, with ctrl's registers clocked from
+the pin, the running clock added 89.35 uA at tt (hand run of the idle
+bench, before its shunts, on the circuit of commit 789695f).
+
+The gate also drives the 28 registers' clock from vddd, where the clk pin
+drove it before, and active power at tt read 4.576 mW against 4.531 mW in
+the CI run on commit 9ea0779.
 
 Driver
 ------
@@ -286,7 +351,9 @@ the model's SNDR and SNR from a hand run of that commit's model bench at
 every corner and sample (``signoff sim signoff/iritxdac.toml model``),
 which reads the same 48.99 dB at ss_cold sample 4 as its CI run; the delay
 difference and glitch from hand runs of this commit's step deck around that
-commit's extracted cells. After is the run named under Figures. The
+commit's extracted cells. After is the CI run on commit 9ea0779, whose
+figures the run named under Figures repeats but for active power, which
+ctrl's clock gate took to 4.576 mW (Power-down). The
 driver power is the drivers' own vddd current, on a supply of their own, in
 a hand deck of the clock buffer, bias, core and 19 drivers with a
 full-scale 10 MHz tone at 200 MS/s on the drivers' inputs, averaged over

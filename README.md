@@ -56,27 +56,28 @@ slowly to vlow, so both switches of a pair are never off together.
 | 20 mV 10 MHz ripple on vdda against the differential output it causes, at mid-scale; extracted core with mismatch | at least 40 | 95.368 | dB | ff_hot sample 3 | 95.368 | 99.434 | met | extracted bias, core, drivers and clock buffer |
 | as ripple_midscale, at full scale | at least 40 | 46.817 | dB | ss_cold sample 2 | 46.817 | 48.714 | met | extracted bias, core, drivers and clock buffer |
 | from enable to the differential output within 0.5 LSB of mid-scale and ready high, whichever is later | at most 200 | 164.71 | ns | ss_cold | 164.68 | 164.71 | met on the schematic | extracted bias, core, drivers and clock buffer |
-| vdda current while disabled, reference input off | at most 5 | 2.7612 | uA | ff_hot | 2.7612 | 2.7612 | met on the schematic | extracted bias, core, drivers and clock buffer |
-| both supplies, full-scale tone near 10 MHz, logic included as transistors | at most 7 | 4.5309 | mW | tt | 4.5309 | 4.5309 | met on the schematic | extracted bias, core, drivers and clock buffer |
+| vdda current while disabled, reference input off | at most 5 | 2.7658 | uA | ff_hot | 2.7658 | 2.7658 | met on the schematic | extracted bias, core, drivers and clock buffer, ctrl as standard cells |
+| both supplies, full-scale tone near 10 MHz, logic included as transistors | at most 7 | 4.5758 | mW | tt | 4.5758 | 4.5758 | met on the schematic | extracted bias, core, drivers and clock buffer, ctrl as standard cells |
 | model, coherent tone near 10 MHz, 4096 samples; parameters from the same corner and mismatch sample | at least 45 | 49.372 | dB | ss_cold sample 4 | 49.372 | 49.965 | met | model, parameters from the extracted bias, core, drivers and clock buffer |
 | largest difference between the model's and the transistors' static transfer over 256 codes | at most 0.15 | 0.0001 | LSB | tt sample 1 | 0.0001 | 0.0001 | met | model, parameters from the extracted bias, core, drivers and clock buffer, against the same circuit's transistors |
 | whole circuit, logic through d_cosim, coherent tone near 10 MHz, short record | at least 45 | 51.301 | dB | tt | 51.301 | 51.301 | met on the schematic | extracted bias, core, drivers and clock buffer |
 | whole circuit from enable: full-scale steps and every segment boundary, each settled sample against the ideal line | at most 0.5 | 0.091293 | LSB | ss_cold | 0.041513 | 0.091293 | met on the schematic | extracted bias, core, drivers and clock buffer |
 | self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model, Icarus and Verilator |
 | outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL, Icarus and Verilator |
-| worst setup slack of the routed logic, slow and fast corners | at least 0 | 1.6153 | ns | tt | 1.6153 | 1.6153 | met | routed standard cells, slow and fast corners |
-| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1253 | ns | tt | 0.1253 | 0.1253 | met | routed standard cells, slow and fast corners |
+| worst setup slack of the routed logic, slow and fast corners | at least 0 | 1.2437 | ns | tt | 1.2437 | 1.2437 | met | routed standard cells, slow and fast corners |
+| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1135 | ns | tt | 0.1135 | 0.1135 | met | routed standard cells, slow and fast corners |
 | violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed standard cells |
 | ripple at 100 MHz, worse of mid-scale and full scale; extracted core | at least 30 | 52.559 | dB | ss_cold | 52.559 | 59.653 | met (stretch) | extracted bias, core, drivers and clock buffer |
 | model, two tones near 10 MHz | at most -50 | -70.53 | dBc | ss_cold | -70.66 | -70.53 | met (stretch) | model, parameters from the extracted bias, core, drivers and clock buffer |
+| vddd current that the running 200 MHz clock adds while en is low: clock running less clock stopped; whole circuit, ctrl as standard cells | at most 1 | 0.013051 | uA | tt | -0.0056567 | 0.013051 | met on the schematic | extracted bias, core, drivers and clock buffer, ctrl as standard cells |
 | full-scale step to within 0.5 LSB, from the latch clock edge; extracted core | at most 2.5 | 0.97586 | ns | ss_cold | 0.71791 | 0.97586 | met | extracted core; bias, drivers and clock buffer schematic |
 | full-scale step to within 0.5 LSB, from the latch clock edge; extracted driver | at most 2.5 | 1.0071 | ns | ss_cold | 0.67455 | 1.0071 | met | extracted driver; bias, core and clock buffer schematic |
 | full-scale step to within 0.5 LSB, from the latch clock edge; extracted clkbuf | at most 2.5 | 0.95749 | ns | ss_cold | 0.65231 | 0.95749 | met | extracted clock buffer; bias, core and drivers schematic |
 | 20 mV 10 MHz ripple on vdda against the differential output it causes, at full scale; extracted bias with mismatch | at least 40 | 49.365 | dB | tt sample 3 | 49.365 | 49.407 | met | extracted bias; core, drivers and clock buffer schematic |
 | as ripple_fullscale, with four mismatch samples at every corner; extracted bias | at least 40 | 48.136 | dB | ss_cold sample 3 | 48.136 | 49.633 | met | extracted bias; core, drivers and clock buffer schematic |
 
-Figures of `signoff run` in the CI run of 2026-12-26 on commit 9ea0779
-(`.ci/run` on a clean clone, 70.1 minutes on 8 cores), from that run's
+Figures of `signoff run` in the CI run of 2026-12-26 on commit 1780661
+(`.ci/run` on a clean clone, 62.6 minutes on 8 cores), from that run's
 spec/table.md, the drawn leaves' own rows last. All five configurations
 ended SIGNOFF PASS and the planted faults were caught. Rows whose decks
 hold ctrl's standard cells read "met on the schematic", because ctrl is
@@ -197,7 +198,10 @@ reasons. CI runs `.ci/run`.
 
 ctrl goes through the stock OpenROAD flow as the bench flow (flow/ctrl.sh,
 also `make flow`), from synthesis to detailed routing, and is timed at the
-slow and fast corners with a 5 % derate.
+slow and fast corners with a 5 % derate. Its registers take clk through a
+gate that en holds shut (rtl/clock_gate.sv, kit cells under SYNTHESIS), so
+that while en is low the running clock reaches only the gate's nor and and.
+The flow builds its clock tree from the gate's output for the same reason.
 
 The real-number model (model/iritxdac_model.sv) is the macro in one
 SystemVerilog module, with ctrl inside. The bench model (model/bench.py)
