@@ -8,8 +8,8 @@ module clock_gate (
 
     // The gate opens in the first low phase of clk after en rises, so an en
     // that rises while clk is high gives the registers no early edge, and it
-    // shuts as en falls. While en is low, clk reaches only a nor and
-    // an and that en holds, so no node behind them follows the clock.
+    // shuts as en falls. While en is low, clk reaches only a nor and an and
+    // that en holds, so no node behind them follows the clock.
     logic gate_open;
 
 `ifdef SYNTHESIS
