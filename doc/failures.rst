@@ -507,8 +507,8 @@ Clock gate as synthesised
 
 Clock tree ahead of the gate
    The stock flow's clock tree started at the clk pin and put a buf_4 root,
-   a buf_4 branch and three buf_4 delay cells in front of the gate, which
-   would have switched while en was low. The tree now starts at the gate's
+   two buf_4 branches, three buf_4 delay cells and a buf_1 dummy load in
+   front of the gate, all of which would have switched while en was low. The tree now starts at the gate's
    output (CTS_ARGS with -clk_nets clk_gated), and clk reaches the nor and
    the and alone. The flow bench read 1.2437 ns of setup and 0.1135 ns of
    hold slack after the change, against 1.2083 and 0.1147 ns with the tree
