@@ -159,8 +159,8 @@ CI time).
 The macro's transistor rows simulate the extracted bias, core, drivers and
 clock buffer (capacitance only), ctrl through d_cosim (as standard-cell
 transistors in the power and idle rows), and the top-level wires estimated
-from the floorplan. The last rows of the table are each drawn block's own rows,
-from its own configuration, with that block extracted and the other blocks
+from the floorplan. The last rows of the table are each drawn block's own
+rows, from its own configuration, with that block extracted and the other blocks
 as schematics; the bias's locked row draws its four mismatch samples at tt,
 and a row of the project's own draws them at every corner. The dnl row
 sets the switch gates at the drivers' DC levels instead of simulating the

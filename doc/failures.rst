@@ -491,11 +491,12 @@ Clock running while disabled
    ctrl's 28 registers took clk straight from the pin. en held them in
    reset, but with the clock running their clock inverters still switched
    every cycle, and vddd carried 89.35 uA more than with the clock stopped
-   (idle bench at tt, with ctrl as standard cells, on commit 789695f with
-   this bench). The idle bench had judged vdda alone. ctrl's registers now
-   take a clock gated by en (rtl/clock_gate.sv): a latch that en resets and
-   that opens in clk's low phase, and an and of clk with the latch. The same
-   run now reads 0.014 uA. A plain and of clk and en, tried in the logic
+   (idle bench at tt, with ctrl as standard cells, before its shunts, on the
+   circuit of commit 789695f). The idle bench had judged vdda alone. ctrl's
+   registers now take a clock gated by en (rtl/clock_gate.sv): a latch that
+   en resets and that opens in clk's low phase, and an and of clk with the
+   latch. The same hand run now reads 0.014 uA, and the CI run on commit
+   1780661 0.013 uA. A plain and of clk and en, tried in the logic
    bench, gives the registers an edge as soon as en rises while clk is high,
    so ready rose one edge early; the bench's ten phases of en catch it.
 
@@ -508,9 +509,9 @@ Clock gate as synthesised
 Clock tree ahead of the gate
    The stock flow's clock tree started at the clk pin and put a buf_4 root,
    two buf_4 branches, three buf_4 delay cells and a buf_1 dummy load in
-   front of the gate, all of which would have switched while en was low. The tree now starts at the gate's
-   output (CTS_ARGS with -clk_nets clk_gated), and clk reaches the nor and
-   the and alone. The flow bench read 1.2437 ns of setup and 0.1135 ns of
+   front of the gate, all of which would have switched while en was low.
+   The tree now starts at the gate's output (CTS_ARGS with -clk_nets
+   clk_gated), and clk reaches the nor and the and alone. The flow bench read 1.2437 ns of setup and 0.1135 ns of
    hold slack after the change, against 1.2083 and 0.1147 ns with the tree
    from clk.
 
